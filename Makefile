@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# Makefile    Builds netlists, sequencer and model of bethall
+# ----------------------------------------------------------------------------
+
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+SEQUENCER := build/sequencer/bethall_sequencer.vvp
+
+.PHONY: all setup netlists sequencer signoff test clean
+
+all: netlists sequencer
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+netlists: $(NETLISTS)
+
+sequencer: $(SEQUENCER)
+
+# xschem exits 0 on some failures, so the netlist is checked for its subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(dir $@) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+$(SEQUENCER): rtl/bethall_sequencer.sv rtl/bethall_sequencer_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s bethall_sequencer_cosim $^
+
+signoff: setup all
+	signoff run signoff/bethall.toml
+
+test: setup
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

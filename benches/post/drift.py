@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# drift.py    Sensitivity drift figures of the drift bench
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWEEP_FILE = "drift_sweep.txt"
+HEADER = ["v-sweep", "celsius_col", "vdiff"]
+
+REFERENCE_C = 27.0
+LOCKED_C = (-40.0, 125.0)
+RANGE_C = (-40.0, -20.0, 0.0, 6.0, 27.0, 50.0, 80.0, 100.0, 125.0)
+HALF_SPAN_MT = (-75.0, -37.5, 0.0, 37.5, 75.0)
+FULL_SPAN_MT = (-150.0, -75.0, 0.0, 75.0, 150.0)
+MATCH_TOLERANCE = 1e-6
+
+
+class BenchDataError(Exception):
+    pass
+
+
+def read_sweep(path):
+    """Differential output by temperature and field, from the deck's wrdata blocks."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing")
+
+    sweep = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words == HEADER:
+            continue
+        try:
+            field, celsius, vdiff = (float(word) for word in words)
+        except ValueError:
+            raise BenchDataError(f"{path} line {number} is garbled: {line.strip()!r}") from None
+        if not all(np.isfinite((field, celsius, vdiff))):
+            raise BenchDataError(f"{path} line {number} holds a value that is not a number")
+        sweep.setdefault(celsius, {})[field] = vdiff
+
+    if not sweep:
+        raise BenchDataError(f"{path} holds no sweep")
+    return sweep
+
+
+def find_curve(sweep, celsius):
+    for key, curve in sweep.items():
+        if abs(key - celsius) < MATCH_TOLERANCE:
+            return curve
+    raise BenchDataError(f"no sweep at {celsius:g} C")
+
+
+def slope(curve, fields):
+    """Least-squares slope of the output over the given fields, in V/mT."""
+    values = []
+    for field in fields:
+        match = [vdiff for key, vdiff in curve.items() if abs(key - field) < MATCH_TOLERANCE]
+        if not match:
+            raise BenchDataError(f"no point at {field:g} mT")
+        values.append(match[0])
+    return np.polyfit(np.array(fields), np.array(values), 1)[0]
+
+
+def worst_error_pct(sweep, temperatures, fields):
+    """Worst |S(T)/S(27 C) - 1| over the temperatures, in percent."""
+    reference = slope(find_curve(sweep, REFERENCE_C), fields)
+    if reference == 0:
+        raise BenchDataError("sensitivity at 27 C is zero")
+    errors = [abs(slope(find_curve(sweep, celsius), fields) / reference - 1) for celsius in temperatures]
+    return 100 * max(errors)
+
+
+def figures(sweep):
+    reference = slope(find_curve(sweep, REFERENCE_C), HALF_SPAN_MT)
+    return {
+        "sens_27c_mv_per_mt": 1e3 * reference,
+        "sens_error_pct": worst_error_pct(sweep, LOCKED_C, HALF_SPAN_MT),
+        "sens_error_fullscale_pct": worst_error_pct(sweep, LOCKED_C, FULL_SPAN_MT),
+        "sens_error_range_pct": worst_error_pct(sweep, RANGE_C, HALF_SPAN_MT),
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = Path(argv[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / SWEEP_FILE
+    else:
+        print("drift.py: no sweep file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        results = figures(read_sweep(path))
+    except BenchDataError as error:
+        print(f"drift.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_drift_post.py    Tests of the drift post script
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import drift
+
+CASES = Path(__file__).parent / "cases"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "drift.py"
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, env=env)
+
+
+def printed(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line)}
+
+
+# Known answers
+# The cases are S(T) B - c(T) B^3 at 1.6 mV/mT, so the half span reads
+# +0.8% at -40 C and -1.2% at 125 C, the full span -0.4% and -0.3%, and
+# the nine-point range peaks at +2.5% at 80 C.
+
+def test_known_linear_answer():
+    result = drift.figures(drift.read_sweep(CASES / "drift_known.txt"))
+    assert result["sens_27c_mv_per_mt"] == pytest.approx(1.6, abs=1e-6)
+    assert result["sens_error_pct"] == pytest.approx(1.2, abs=1e-4)
+    assert result["sens_error_fullscale_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert result["sens_error_range_pct"] == pytest.approx(2.5, abs=1e-4)
+
+
+def test_worst_end_picked_in_both_orders():
+    known = drift.figures(drift.read_sweep(CASES / "drift_known.txt"))
+    swapped = drift.figures(drift.read_sweep(CASES / "drift_swapped_ends.txt"))
+    for name in ("sens_error_pct", "sens_error_fullscale_pct", "sens_error_range_pct"):
+        assert swapped[name] == pytest.approx(known[name], abs=1e-4)
+
+
+def test_swapped_sign_at_one_end_reads_large():
+    result = drift.figures(drift.read_sweep(CASES / "drift_sign_125c.txt"))
+    assert result["sens_error_pct"] == pytest.approx(198.8, abs=1e-3)
+    assert result["sens_error_fullscale_pct"] == pytest.approx(199.7, abs=1e-3)
+
+
+def test_swapped_sign_everywhere_shows_in_sensitivity():
+    result = drift.figures(drift.read_sweep(CASES / "drift_sign_all.txt"))
+    assert result["sens_27c_mv_per_mt"] == pytest.approx(-1.6, abs=1e-6)
+    assert result["sens_error_pct"] == pytest.approx(1.2, abs=1e-4)
+
+
+# Command line
+
+def test_prints_figures_from_signoff_dir(tmp_path):
+    (tmp_path / drift.SWEEP_FILE).write_text((CASES / "drift_known.txt").read_text())
+    completed = run(env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
+    assert completed.returncode == 0, completed.stderr
+    figures = printed(completed.stdout)
+    assert figures["sens_error_pct"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["sens_error_fullscale_pct"] == pytest.approx(0.4, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["drift_garbled.txt", "drift_no_125c.txt"])
+def test_bad_input_fails(case):
+    completed = run(CASES / case)
+    assert completed.returncode != 0
+    assert "drift.py:" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_missing_file_fails(tmp_path):
+    completed = run(tmp_path / "absent.txt")
+    assert completed.returncode != 0
+    assert "missing" in completed.stderr
+
+
+def test_missing_signoff_dir_fails():
+    completed = run(env={"PATH": ""})
+    assert completed.returncode != 0

@@ -1,0 +1,325 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+bethall_bias.sch    Curvature-compensated tail-current generator
+------------------------------------------------------------} 0 -400 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 80 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 240 -200 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 400 -200 0 0 {name=p3 lab=EN}
+C {devices/opin.sym} 560 -200 0 0 {name=p4 lab=IBIAS}
+T {Enable and power-down} 0 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 90 0 1 {name=l1 lab=ENB}
+C {devices/lab_pin.sym} 80 60 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 120 60 0 1 {name=l4 lab=VDD}
+T {inverter, EN low gives ENB high} 230 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 260 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} 80 260 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 120 290 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 120 260 0 1 {name=l8 lab=VSS}
+T {inverter} 230 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 460 0 0 {name=MXPG L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 490 0 1 {name=l9 lab=PG}
+C {devices/lab_pin.sym} 80 460 0 0 {name=l10 lab=EN}
+C {devices/lab_pin.sym} 120 430 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 120 460 0 1 {name=l12 lab=VDD}
+T {PG to VDD, PTAT sources off} 230 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 660 0 0 {name=MXPC L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 690 0 1 {name=l13 lab=PC}
+C {devices/lab_pin.sym} 80 660 0 0 {name=l14 lab=EN}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 120 660 0 1 {name=l16 lab=VDD}
+T {PC to VDD, CTAT sources off} 230 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 860 0 0 {name=MXX1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 890 0 1 {name=l17 lab=X1}
+C {devices/lab_pin.sym} 80 860 0 0 {name=l18 lab=EN}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 120 860 0 1 {name=l20 lab=VDD}
+T {X1 to VDD, A1 stage 2 off} 230 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1060 0 0 {name=MXS L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1090 0 1 {name=l21 lab=SUM}
+C {devices/lab_pin.sym} 80 1060 0 0 {name=l22 lab=EN}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 120 1060 0 1 {name=l24 lab=VDD}
+T {SUM to VDD, IBIAS off} 230 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1260 0 0 {name=MXNB L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l25 lab=NB}
+C {devices/lab_pin.sym} 80 1260 0 0 {name=l26 lab=ENB}
+C {devices/lab_pin.sym} 120 1290 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 120 1260 0 1 {name=l28 lab=VSS}
+T {NB to VSS, every sink off} 230 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1460 0 0 {name=MXVA L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1430 0 1 {name=l29 lab=VA}
+C {devices/lab_pin.sym} 80 1460 0 0 {name=l30 lab=ENB}
+C {devices/lab_pin.sym} 120 1490 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 120 1460 0 1 {name=l32 lab=VSS}
+T {L=1 keeps leakage low at 125 C} 230 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1660 0 0 {name=MXVB L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1630 0 1 {name=l33 lab=VB}
+C {devices/lab_pin.sym} 80 1660 0 0 {name=l34 lab=ENB}
+C {devices/lab_pin.sym} 120 1690 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 120 1660 0 1 {name=l36 lab=VSS}
+T {L=1 keeps leakage low at 125 C} 230 1650 0 0 0.2 0.2 {}
+T {Start-up} 900 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 60 0 0 {name=MSP L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 90 0 1 {name=l37 lab=SU}
+C {devices/lab_pin.sym} 980 60 0 0 {name=l38 lab=ENB}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1020 60 0 1 {name=l40 lab=VDD}
+T {L=20 weak pull-up, well under MSN} 1130 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l41 lab=SU}
+C {devices/lab_pin.sym} 980 260 0 0 {name=l42 lab=NB}
+C {devices/lab_pin.sym} 1020 290 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1020 260 0 1 {name=l44 lab=VSS}
+T {2 units, 1.25 uA pulls SU low} 1130 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=MSK L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 430 0 1 {name=l45 lab=PG}
+C {devices/lab_pin.sym} 980 460 0 0 {name=l46 lab=SU}
+C {devices/lab_pin.sym} 1020 490 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1020 460 0 1 {name=l48 lab=VSS}
+T {L=2 limits the kick current} 1130 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 660 0 0 {name=MSD L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l49 lab=SU}
+C {devices/lab_pin.sym} 980 660 0 0 {name=l50 lab=ENB}
+C {devices/lab_pin.sym} 1020 690 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1020 660 0 1 {name=l52 lab=VSS}
+T {holds SU low while off} 1130 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=MSF L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l53 lab=NBF}
+C {devices/lab_pin.sym} 980 860 0 0 {name=l54 lab=SU}
+C {devices/lab_pin.sym} 1020 890 0 1 {name=l55 lab=NB}
+C {devices/lab_pin.sym} 1020 860 0 1 {name=l56 lab=VSS}
+T {shorts RF until the core runs} 1130 850 0 0 0.2 0.2 {}
+T {PTAT core} 1800 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 60 0 0 {name=MP1 L=4 W=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l57 lab=VA}
+C {devices/lab_pin.sym} 1880 60 0 0 {name=l58 lab=PG}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 1920 60 0 1 {name=l60 lab=VDD}
+T {4 units, 5 uA, lvt for 1.62 V at -40 C} 2030 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2 L=4 W=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VB}
+C {devices/lab_pin.sym} 1880 260 0 0 {name=l62 lab=PG}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1920 260 0 1 {name=l64 lab=VDD}
+T {4 units, 5 uA} 2030 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=24.81 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
+C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
+C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
+T {11.2 kOhm, I_P = 4.9 uA at 27 C} 2030 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1900 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 630 0 1 {name=l68 lab=VA}
+C {devices/lab_pin.sym} 1880 660 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 1920 690 0 1 {name=l70 lab=VSS}
+T {unit emitter} 2030 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1900 860 0 0 {name=Q8 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 830 0 1 {name=l71 lab=VBQ}
+C {devices/lab_pin.sym} 1880 860 0 0 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 1920 890 0 1 {name=l73 lab=VSS}
+T {8 units, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNB L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NB}
+C {devices/lab_pin.sym} 1880 1060 0 0 {name=l75 lab=PG}
+C {devices/lab_pin.sym} 1920 1030 0 1 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 1920 1060 0 1 {name=l77 lab=VDD}
+T {2 units, 2.5 uA into NB} 2030 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1260 0 0 {name=MNB L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1230 0 1 {name=l78 lab=NB}
+C {devices/lab_pin.sym} 1880 1260 0 0 {name=l79 lab=NB}
+C {devices/lab_pin.sym} 1920 1290 0 1 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 1920 1260 0 1 {name=l81 lab=VSS}
+T {4 units, 0.625 uA a sink unit} 2030 1250 0 0 0.2 0.2 {}
+T {Op-amp A1} 2700 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 60 0 0 {name=MA1 L=10 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l82 lab=X1}
+C {devices/lab_pin.sym} 2780 60 0 0 {name=l83 lab=VB}
+C {devices/lab_pin.sym} 2820 90 0 1 {name=l84 lab=TA1}
+C {devices/lab_pin.sym} 2820 60 0 1 {name=l85 lab=VSS}
+T {W L 300 um2, wide for tail headroom} 2930 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 260 0 0 {name=MA2 L=10 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=l86 lab=X1D}
+C {devices/lab_pin.sym} 2780 260 0 0 {name=l87 lab=VA}
+C {devices/lab_pin.sym} 2820 290 0 1 {name=l88 lab=TA1}
+C {devices/lab_pin.sym} 2820 260 0 1 {name=l89 lab=VSS}
+T {W L 300 um2, wide for tail headroom} 2930 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 460 0 0 {name=MA3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 490 0 1 {name=l90 lab=X1D}
+C {devices/lab_pin.sym} 2780 460 0 0 {name=l91 lab=X1D}
+C {devices/lab_pin.sym} 2820 430 0 1 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 2820 460 0 1 {name=l93 lab=VDD}
+T {1 unit load} 2930 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 690 0 1 {name=l94 lab=X1}
+C {devices/lab_pin.sym} 2780 660 0 0 {name=l95 lab=X1D}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l96 lab=VDD}
+C {devices/lab_pin.sym} 2820 660 0 1 {name=l97 lab=VDD}
+T {1 unit load} 2930 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 860 0 0 {name=MA5 L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l98 lab=TA1}
+C {devices/lab_pin.sym} 2780 860 0 0 {name=l99 lab=NBF}
+C {devices/lab_pin.sym} 2820 890 0 1 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 2820 860 0 1 {name=l101 lab=VSS}
+T {2 units, 1.25 uA tail} 2930 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1060 0 0 {name=MA6 L=4 W=8 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1090 0 1 {name=l102 lab=A1O}
+C {devices/lab_pin.sym} 2780 1060 0 0 {name=l103 lab=X1}
+C {devices/lab_pin.sym} 2820 1030 0 1 {name=l104 lab=VDD}
+C {devices/lab_pin.sym} 2820 1060 0 1 {name=l105 lab=VDD}
+T {6 units, load density, no systematic offset} 2930 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1260 0 0 {name=MA7 L=8 W=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=A1O}
+C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
+C {devices/lab_pin.sym} 2820 1290 0 1 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 2820 1260 0 1 {name=l109 lab=VSS}
+T {6 units, 3.75 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
+C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
+C {devices/lab_pin.sym} 2780 1460 0 0 {name=l112 lab=VSS}
+T {460 kOhm bias filter} 2930 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
+C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
+T {4 pF bias filter} 2930 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1O}
+C {devices/lab_pin.sym} 2800 1890 0 0 {name=l116 lab=X1}
+T {3.2 pF Miller} 2930 1850 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 2800 2060 0 0 {name=VLOOPA value=0}
+C {devices/lab_pin.sym} 2800 2030 0 0 {name=l117 lab=A1O}
+C {devices/lab_pin.sym} 2800 2090 0 0 {name=l118 lab=PG}
+T {loop break of A1, zero volts} 2930 2050 0 0 0.2 0.2 {}
+T {CTAT branch} 3600 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 60 0 0 {name=MC1 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 30 0 1 {name=l119 lab=PCD}
+C {devices/lab_pin.sym} 3680 60 0 0 {name=l120 lab=RCT}
+C {devices/lab_pin.sym} 3720 90 0 1 {name=l121 lab=TA2}
+C {devices/lab_pin.sym} 3720 60 0 1 {name=l122 lab=VSS}
+T {A2 input, lvt for Vbe at 125 C} 3830 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 260 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 230 0 1 {name=l123 lab=PCA}
+C {devices/lab_pin.sym} 3680 260 0 0 {name=l124 lab=VA}
+C {devices/lab_pin.sym} 3720 290 0 1 {name=l125 lab=TA2}
+C {devices/lab_pin.sym} 3720 260 0 1 {name=l126 lab=VSS}
+T {A2 input} 3830 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 460 0 0 {name=MC3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 490 0 1 {name=l127 lab=PCD}
+C {devices/lab_pin.sym} 3680 460 0 0 {name=l128 lab=PCD}
+C {devices/lab_pin.sym} 3720 430 0 1 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 3720 460 0 1 {name=l130 lab=VDD}
+T {1 unit load} 3830 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 660 0 0 {name=MC4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 690 0 1 {name=l131 lab=PCA}
+C {devices/lab_pin.sym} 3680 660 0 0 {name=l132 lab=PCD}
+C {devices/lab_pin.sym} 3720 630 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 3720 660 0 1 {name=l134 lab=VDD}
+T {1 unit load} 3830 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 860 0 0 {name=MC5 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 830 0 1 {name=l135 lab=TA2}
+C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
+C {devices/lab_pin.sym} 3720 890 0 1 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 3720 860 0 1 {name=l138 lab=VSS}
+T {1 unit, 0.625 uA tail} 3830 850 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 3700 1060 0 0 {name=VLOOPC value=0}
+C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=PCA}
+C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=PC}
+T {loop break of A2, zero volts} 3830 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PCA}
+C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=RCT}
+T {0.2 pF Miller} 3830 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPC L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCT}
+C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
+C {devices/lab_pin.sym} 3720 1430 0 1 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 3720 1460 0 1 {name=l146 lab=VDD}
+T {2 units, I_C = 3.9 uA} 3830 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=567.51 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
+C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
+T {186 kOhm, trims b} 3830 1650 0 0 0.2 0.2 {}
+T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPK L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKT}
+C {devices/lab_pin.sym} 4580 60 0 0 {name=l151 lab=PG}
+C {devices/lab_pin.sym} 4620 30 0 1 {name=l152 lab=VDD}
+C {devices/lab_pin.sym} 4620 60 0 1 {name=l153 lab=VDD}
+T {2 units, 2.5 uA PTAT string} 4730 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=372.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
+C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VKM}
+C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
+T {155 kOhm, trims the cold knee} 4730 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=479.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
+C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
+T {203 kOhm, trims the hot knee} 4730 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/npn_05v5.sym} 4600 660 0 0 {name=QH model=npn_05v5_W1p00L1p00 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4620 630 0 1 {name=l160 lab=SUM}
+C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
+C {devices/lab_pin.sym} 4620 690 0 1 {name=l162 lab=EH}
+C {devices/lab_pin.sym} 4620 660 0 1 {name=l163 lab=VSS}
+T {hot current, on near 80 C} 4730 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=160.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
+C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
+T {85 kOhm, 100 mV at 125 C} 4730 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1060 0 0 {name=MKA L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 1030 0 1 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 4580 1060 0 0 {name=l168 lab=VKT}
+C {devices/lab_pin.sym} 4620 1090 0 1 {name=l169 lab=KA}
+C {devices/lab_pin.sym} 4620 1060 0 1 {name=l170 lab=VSS}
+T {matched pair, PTAT side} 4730 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1260 0 0 {name=MKB L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 1230 0 1 {name=l171 lab=SUM}
+C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
+C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
+C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
+T {matched pair, Vbe side, cold current} 4730 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=344.38 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
+C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
+C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
+T {188 kOhm, 100 mV at -40 C} 4730 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1660 0 0 {name=MKT L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4620 1630 0 1 {name=l178 lab=KA}
+C {devices/lab_pin.sym} 4580 1660 0 0 {name=l179 lab=NB}
+C {devices/lab_pin.sym} 4620 1690 0 1 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 4620 1660 0 1 {name=l181 lab=VSS}
+T {2 units, 1.25 uA tail} 4730 1650 0 0 0.2 0.2 {}
+T {Sum and output} 5400 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SUM}
+C {devices/lab_pin.sym} 5480 60 0 0 {name=l183 lab=PC}
+C {devices/lab_pin.sym} 5520 30 0 1 {name=l184 lab=VDD}
+C {devices/lab_pin.sym} 5520 60 0 1 {name=l185 lab=VDD}
+T {1 unit, b I_C into SUM} 5630 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 260 0 0 {name=MNA L=8 W=2 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 230 0 1 {name=l186 lab=SUM}
+C {devices/lab_pin.sym} 5480 260 0 0 {name=l187 lab=NB}
+C {devices/lab_pin.sym} 5520 290 0 1 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 5520 260 0 1 {name=l189 lab=VSS}
+T {11 units, a I_P out of SUM} 5630 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 460 0 0 {name=MPS L=8 W=16 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5520 490 0 1 {name=l190 lab=SUM}
+C {devices/lab_pin.sym} 5480 460 0 0 {name=l191 lab=SUM}
+C {devices/lab_pin.sym} 5520 430 0 1 {name=l192 lab=VDD}
+C {devices/lab_pin.sym} 5520 460 0 1 {name=l193 lab=VDD}
+T {L=8 for supply rejection, 5 uA} 5630 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 660 0 0 {name=MPO L=8 W=16 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5520 690 0 1 {name=l194 lab=IBIAS}
+C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
+C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
+C {devices/lab_pin.sym} 5520 660 0 1 {name=l197 lab=VDD}
+T {twice MPS, 10 uA at 27 C} 5630 650 0 0 0.2 0.2 {}
