@@ -7,7 +7,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/sequencer/bethall_sequencer.vvp
 
-.PHONY: all setup netlists sequencer signoff test clean
+.PHONY: all setup netlists sequencer signoff test plots clean
 
 all: netlists sequencer
 
@@ -31,6 +31,13 @@ $(SEQUENCER): rtl/bethall_sequencer.sv rtl/bethall_sequencer_cosim.sv
 
 signoff: setup all
 	signoff run signoff/bethall.toml
+
+# Datasheet figures from the typical-corner runs of signoff sim
+PLOT_RUNS := build/signoff/bethall.sim
+
+plots: setup
+	python3 tools/plots.py --drift $(PLOT_RUNS).drift/spec/drift/tt/drift_sweep.txt \
+		--top $(PLOT_RUNS).top/spec/top/tt/top_codes.txt
 
 test: setup
 	python3 -m pytest -q tests

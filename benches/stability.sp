@@ -3,6 +3,8 @@ bethall_bias loop stability
 * stability.sp    Phase margin of every bethall_bias feedback loop
 * ----------------------------------------------------------------------------
 
+.include hall_plate.spice
+
 * ----------------------------------------------------------------------------
 * Supply and enable
 * ----------------------------------------------------------------------------
@@ -11,13 +13,17 @@ ven     en_src  0       {vdd}
 ren     en_src  en      50
 
 * ----------------------------------------------------------------------------
-* Generator and preamp reference load
+* Generator and its load
 * ----------------------------------------------------------------------------
-* The diode stands in for the reference transistor of bethall_preamp until
-* the preamp is integrated.
 xdut    vdd 0 en ibias bethall_bias
 vload   ibias   ref     0
-xref    ref ref 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+
+* Load, the preamp on a quiet plate
+vplate  plate_bias 0   {vplate}
+vfield  field   0       0
+xplate  plate_bias 0 hall_p hall_n field hall_plate
+vcalb   cal_b   0       {vdd}
+xload   vdd 0 hall_p hall_n outp outn ref 0 cal_b bethall_preamp
 
 * ----------------------------------------------------------------------------
 * Current injection at the load side of each break

@@ -3,6 +3,10 @@ bethall_bias start-up
 * startup.sp    Start-up of bethall_bias after enable and supply ramp
 * ----------------------------------------------------------------------------
 
+.include hall_plate.spice
+
+vfield  field   0       0
+
 .param t_edge_enable = 5u
 .param t_edge_ramp   = 30u
 .param t_rise        = 2n
@@ -16,9 +20,11 @@ bethall_bias start-up
 vdd1    vdd1    0       {vdd}
 ven1    en_src1 0       pwl(0 0 {t_edge_enable} 0 {t_edge_enable + t_rise} {vdd})
 ren1    en_src1 en1     50
-xdut1   vdd1 0 en1 ibias1 bethall_bias
+vsense1 vdd1    vbias1  0
+xdut1   vbias1 0 en1 ibias1 bethall_bias
 vload1  ibias1  ref1    0
-xref1   ref1 ref1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+xplate1 vdd1 0 hall_p1 hall_n1 field hall_plate
+xload1  vdd1 0 hall_p1 hall_n1 outp1 outn1 ref1 0 vdd1 bethall_preamp
 
 * ----------------------------------------------------------------------------
 * Supply ramp with EN low, then enable edge
@@ -28,18 +34,20 @@ ven2    en_src2 0       pwl(0 0 {t_edge_ramp} 0 {t_edge_ramp + t_rise} {vdd})
 ren2    en_src2 en2     50
 xdut2   vdd2 0 en2 ibias2 bethall_bias
 vload2  ibias2  ref2    0
-xref2   ref2 ref2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+xplate2 vdd2 0 hall_p2 hall_n2 field hall_plate
+xload2  vdd2 0 hall_p2 hall_n2 outp2 outn2 ref2 0 vdd2 bethall_preamp
 
 * Gear integration and a tighter reltol keep the charge error of the MOS
 * models from biasing the final current by several percent.
 .option reltol=1e-4 method=gear
 
-* The diodes stand in for the reference transistor of bethall_preamp until
-* the preamp is integrated.
+* Each generator feeds a preamp on a quiet plate, biased from its own supply
+* so the ramp case powers the plate too. The plate bias then tracks VDD, which
+* changes nothing but the preamp's input level.
 
 .control
 set num_threads=1
-save i(vload1) i(vload2) i(vdd1)
+save i(vload1) i(vload2) i(vsense1)
 
 tran 10n 70u 0 20n
 
@@ -80,7 +88,7 @@ end
 
 * currents at the end, the core as supply current less the output
 let ibias_final = final1 * 1e6
-let supply      = -i(vdd1)
+let supply      = i(vsense1)
 let supply_ua   = supply[n - 1] * 1e6
 let core_ua     = supply_ua - ibias_final
 let ramp_final  = final2 * 1e6

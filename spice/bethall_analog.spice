@@ -17,12 +17,12 @@ xcmp      VDD VSS top_p top_n strobe_d cmp_p cmp_n                   bethall_com
 xdrv_bias_en   BIAS_EN   VSS VSS VDD VDD bias_en_d   sky130_fd_sc_hd__buf_1
 xdrv_cal       CAL       VSS VSS VDD VDD cal_d       sky130_fd_sc_hd__buf_1
 xdrv_cal_b     CAL_B     VSS VSS VDD VDD cal_b_d     sky130_fd_sc_hd__buf_1
-xdrv_track     TRACK     VSS VSS VDD VDD track_d     sky130_fd_sc_hd__buf_8
-xdrv_track_b   TRACK_B   VSS VSS VDD VDD track_b_d   sky130_fd_sc_hd__buf_8
-xdrv_sample_b  SAMPLE_B  VSS VSS VDD VDD sample_b_d  sky130_fd_sc_hd__buf_4
+xdrv_track     TRACK     VSS VSS VDD VDD track_d     sky130_fd_sc_hd__buf_2
+xdrv_track_b   TRACK_B   VSS VSS VDD VDD track_b_d   sky130_fd_sc_hd__buf_2
+xdrv_sample_b  SAMPLE_B  VSS VSS VDD VDD sample_b_d  sky130_fd_sc_hd__buf_2
 xdrv_strobe    STROBE    VSS VSS VDD VDD strobe_d    sky130_fd_sc_hd__buf_2
-xdrv_upp8      UPP8      VSS VSS VDD VDD upp8_d      sky130_fd_sc_hd__buf_4
-xdrv_upp7      UPP7      VSS VSS VDD VDD upp7_d      sky130_fd_sc_hd__buf_4
+xdrv_upp8      UPP8      VSS VSS VDD VDD upp8_d      sky130_fd_sc_hd__buf_2
+xdrv_upp7      UPP7      VSS VSS VDD VDD upp7_d      sky130_fd_sc_hd__buf_2
 xdrv_upp6      UPP6      VSS VSS VDD VDD upp6_d      sky130_fd_sc_hd__buf_2
 xdrv_upp5      UPP5      VSS VSS VDD VDD upp5_d      sky130_fd_sc_hd__buf_2
 xdrv_upp4      UPP4      VSS VSS VDD VDD upp4_d      sky130_fd_sc_hd__buf_2
@@ -30,8 +30,8 @@ xdrv_upp3      UPP3      VSS VSS VDD VDD upp3_d      sky130_fd_sc_hd__buf_2
 xdrv_upp2      UPP2      VSS VSS VDD VDD upp2_d      sky130_fd_sc_hd__buf_2
 xdrv_upp1      UPP1      VSS VSS VDD VDD upp1_d      sky130_fd_sc_hd__buf_2
 xdrv_upp0      UPP0      VSS VSS VDD VDD upp0_d      sky130_fd_sc_hd__buf_2
-xdrv_upn8      UPN8      VSS VSS VDD VDD upn8_d      sky130_fd_sc_hd__buf_4
-xdrv_upn7      UPN7      VSS VSS VDD VDD upn7_d      sky130_fd_sc_hd__buf_4
+xdrv_upn8      UPN8      VSS VSS VDD VDD upn8_d      sky130_fd_sc_hd__buf_2
+xdrv_upn7      UPN7      VSS VSS VDD VDD upn7_d      sky130_fd_sc_hd__buf_2
 xdrv_upn6      UPN6      VSS VSS VDD VDD upn6_d      sky130_fd_sc_hd__buf_2
 xdrv_upn5      UPN5      VSS VSS VDD VDD upn5_d      sky130_fd_sc_hd__buf_2
 xdrv_upn4      UPN4      VSS VSS VDD VDD upn4_d      sky130_fd_sc_hd__buf_2

@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1020 230 0 1 {name=l41 lab=SU}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l42 lab=NB}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l44 lab=VSS}
-T {2 units, 1.25 uA pulls SU low} 1130 250 0 0 0.2 0.2 {}
+T {2 units, 1.1 uA pulls SU low} 1130 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=MSK L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 980 460 0 0 {name=l46 lab=SU}
@@ -103,18 +103,18 @@ C {devices/lab_pin.sym} 1920 90 0 1 {name=l57 lab=VA}
 C {devices/lab_pin.sym} 1880 60 0 0 {name=l58 lab=PG}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1920 60 0 1 {name=l60 lab=VDD}
-T {4 units, 5 uA, lvt for 1.62 V at -40 C} 2030 50 0 0 0.2 0.2 {}
+T {4 units, 4.6 uA, lvt for 1.62 V at -40 C} 2030 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2 L=4 W=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VB}
 C {devices/lab_pin.sym} 1880 260 0 0 {name=l62 lab=PG}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1920 260 0 1 {name=l64 lab=VDD}
-T {4 units, 5 uA} 2030 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=24.81 model=res_high_po spiceprefix=X mult=1}
+T {4 units, 4.6 uA} 2030 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=24.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
 C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
-T {11.2 kOhm, I_P = 4.9 uA at 27 C} 2030 450 0 0 0.2 0.2 {}
+T {12.0 kOhm, I_P = 4.6 uA at 27 C} 2030 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1900 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l68 lab=VA}
 C {devices/lab_pin.sym} 1880 660 0 0 {name=l69 lab=VSS}
@@ -130,13 +130,13 @@ C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NB}
 C {devices/lab_pin.sym} 1880 1060 0 0 {name=l75 lab=PG}
 C {devices/lab_pin.sym} 1920 1030 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1920 1060 0 1 {name=l77 lab=VDD}
-T {2 units, 2.5 uA into NB} 2030 1050 0 0 0.2 0.2 {}
+T {2 units, 2.3 uA into NB} 2030 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1260 0 0 {name=MNB L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 1880 1260 0 0 {name=l79 lab=NB}
 C {devices/lab_pin.sym} 1920 1290 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1920 1260 0 1 {name=l81 lab=VSS}
-T {4 units, 0.625 uA a sink unit} 2030 1250 0 0 0.2 0.2 {}
+T {4 units, 0.57 uA a sink unit} 2030 1250 0 0 0.2 0.2 {}
 T {Op-amp A1} 2700 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 60 0 0 {name=MA1 L=10 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l82 lab=X1}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 2820 830 0 1 {name=l98 lab=TA1}
 C {devices/lab_pin.sym} 2780 860 0 0 {name=l99 lab=NBF}
 C {devices/lab_pin.sym} 2820 890 0 1 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 2820 860 0 1 {name=l101 lab=VSS}
-T {2 units, 1.25 uA tail} 2930 850 0 0 0.2 0.2 {}
+T {2 units, 1.1 uA tail} 2930 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1060 0 0 {name=MA6 L=4 W=8 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1090 0 1 {name=l102 lab=A1O}
 C {devices/lab_pin.sym} 2780 1060 0 0 {name=l103 lab=X1}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=A1O}
 C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
 C {devices/lab_pin.sym} 2820 1290 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 2820 1260 0 1 {name=l109 lab=VSS}
-T {6 units, 3.75 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
+T {6 units, 3.5 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
 C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 3720 830 0 1 {name=l135 lab=TA2}
 C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
 C {devices/lab_pin.sym} 3720 890 0 1 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 3720 860 0 1 {name=l138 lab=VSS}
-T {1 unit, 0.625 uA tail} 3830 850 0 0 0.2 0.2 {}
+T {1 unit, 0.57 uA tail} 3830 850 0 0 0.2 0.2 {}
 C {devices/vsource.sym} 3700 1060 0 0 {name=VLOOPC value=0}
 C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=PCA}
 C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=PC}
@@ -241,40 +241,40 @@ C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCT}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
 C {devices/lab_pin.sym} 3720 1430 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 3720 1460 0 1 {name=l146 lab=VDD}
-T {2 units, I_C = 3.9 uA} 3830 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=567.51 model=res_high_po spiceprefix=X mult=1}
+T {2 units, I_C = 2.9 uA} 3830 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=520.21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
-T {186 kOhm, trims b} 3830 1650 0 0 0.2 0.2 {}
+T {246 kOhm, trims b} 3830 1650 0 0 0.2 0.2 {}
 T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPK L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKT}
 C {devices/lab_pin.sym} 4580 60 0 0 {name=l151 lab=PG}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 4620 60 0 1 {name=l153 lab=VDD}
-T {2 units, 2.5 uA PTAT string} 4730 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=372.72 model=res_high_po spiceprefix=X mult=1}
+T {2 units, 2.3 uA PTAT string} 4730 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=376.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VKM}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
-T {155 kOhm, trims the cold knee} 4730 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=479.6 model=res_high_po spiceprefix=X mult=1}
+T {178 kOhm, trims the cold knee} 4730 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=467.71 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
-T {203 kOhm, trims the hot knee} 4730 450 0 0 0.2 0.2 {}
+T {221 kOhm, trims the hot knee} 4730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/npn_05v5.sym} 4600 660 0 0 {name=QH model=npn_05v5_W1p00L1p00 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 630 0 1 {name=l160 lab=SUM}
 C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
 C {devices/lab_pin.sym} 4620 690 0 1 {name=l162 lab=EH}
 C {devices/lab_pin.sym} 4620 660 0 1 {name=l163 lab=VSS}
 T {hot current, on near 80 C} 4730 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=160.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=166.18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
 C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
-T {85 kOhm, 100 mV at 125 C} 4730 850 0 0 0.2 0.2 {}
+T {79 kOhm, 108 mV at 125 C} 4730 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1060 0 0 {name=MKA L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1030 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 4580 1060 0 0 {name=l168 lab=VKT}
@@ -287,17 +287,17 @@ C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
 C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
 C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
 T {matched pair, Vbe side, cold current} 4730 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=344.38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=270.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
 C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
-T {188 kOhm, 100 mV at -40 C} 4730 1450 0 0 0.2 0.2 {}
+T {128 kOhm, 74 mV at -40 C} 4730 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 1660 0 0 {name=MKT L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1630 0 1 {name=l178 lab=KA}
 C {devices/lab_pin.sym} 4580 1660 0 0 {name=l179 lab=NB}
 C {devices/lab_pin.sym} 4620 1690 0 1 {name=l180 lab=VSS}
 C {devices/lab_pin.sym} 4620 1660 0 1 {name=l181 lab=VSS}
-T {2 units, 1.25 uA tail} 4730 1650 0 0 0.2 0.2 {}
+T {2 units, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
 T {Sum and output} 5400 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SUM}

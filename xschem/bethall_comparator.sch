@@ -95,6 +95,7 @@ C {devices/lab_pin.sym} 2420 520 0 1 {name=l45 lab=INT_N}
 C {devices/lab_pin.sym} 2380 550 0 0 {name=l46 lab=CLK_B}
 C {devices/lab_pin.sym} 2420 580 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 2420 550 0 1 {name=l48 lab=VSS}
+T {as MRST1} 2510 540 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MRST3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 670 0 1 {name=l49 lab=CLEAR}
 C {devices/lab_pin.sym} 1880 700 0 0 {name=l50 lab=CLK_B}
@@ -106,6 +107,7 @@ C {devices/lab_pin.sym} 2420 670 0 1 {name=l53 lab=SET}
 C {devices/lab_pin.sym} 2380 700 0 0 {name=l54 lab=CLK_B}
 C {devices/lab_pin.sym} 2420 730 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2420 700 0 1 {name=l56 lab=VSS}
+T {as MRST3} 2510 690 0 0 0.20 0.20 {}
 T {Output inverters} 2960 -60 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 100 0 0 {name=MINVP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 70 0 1 {name=l57 lab=VDD}
@@ -125,11 +127,13 @@ C {devices/lab_pin.sym} 3520 70 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 3480 100 0 0 {name=l66 lab=CLEAR}
 C {devices/lab_pin.sym} 3520 130 0 1 {name=l67 lab=CLEAR_B}
 C {devices/lab_pin.sym} 3520 100 0 1 {name=l68 lab=VDD}
+T {as MINVP1} 3610 90 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 250 0 0 {name=MINVN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 220 0 1 {name=l69 lab=CLEAR_B}
 C {devices/lab_pin.sym} 3480 250 0 0 {name=l70 lab=CLEAR}
 C {devices/lab_pin.sym} 3520 280 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 3520 250 0 1 {name=l72 lab=VSS}
+T {as MINVN1} 3610 240 0 0 0.20 0.20 {}
 T {SR latch} 4060 -60 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 100 0 0 {name=MSRP1a L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4120 70 0 1 {name=l73 lab=VDD}
@@ -142,6 +146,7 @@ C {devices/lab_pin.sym} 4120 170 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 4080 200 0 0 {name=l78 lab=OUTN}
 C {devices/lab_pin.sym} 4120 230 0 1 {name=l79 lab=OUTP}
 C {devices/lab_pin.sym} 4120 200 0 1 {name=l80 lab=VDD}
+T {as MSRP1a} 4210 190 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 350 0 0 {name=MSRN1a L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4120 320 0 1 {name=l81 lab=OUTP}
 C {devices/lab_pin.sym} 4080 350 0 0 {name=l82 lab=OUTN}
@@ -153,23 +158,28 @@ C {devices/lab_pin.sym} 4120 420 0 1 {name=l85 lab=NAND_MID_P}
 C {devices/lab_pin.sym} 4080 450 0 0 {name=l86 lab=SET_B}
 C {devices/lab_pin.sym} 4120 480 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 4120 450 0 1 {name=l88 lab=VSS}
+T {as MSRN1a} 4210 440 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 100 0 0 {name=MSRP2a L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 70 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 4580 100 0 0 {name=l90 lab=CLEAR_B}
 C {devices/lab_pin.sym} 4620 130 0 1 {name=l91 lab=OUTN}
 C {devices/lab_pin.sym} 4620 100 0 1 {name=l92 lab=VDD}
+T {as MSRP1a} 4710 90 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 200 0 0 {name=MSRP2b L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 170 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 4580 200 0 0 {name=l94 lab=OUTP}
 C {devices/lab_pin.sym} 4620 230 0 1 {name=l95 lab=OUTN}
 C {devices/lab_pin.sym} 4620 200 0 1 {name=l96 lab=VDD}
+T {as MSRP1a} 4710 190 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 350 0 0 {name=MSRN2a L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 320 0 1 {name=l97 lab=OUTN}
 C {devices/lab_pin.sym} 4580 350 0 0 {name=l98 lab=OUTP}
 C {devices/lab_pin.sym} 4620 380 0 1 {name=l99 lab=NAND_MID_N}
 C {devices/lab_pin.sym} 4620 350 0 1 {name=l100 lab=VSS}
+T {as MSRN1a} 4710 340 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 450 0 0 {name=MSRN2b L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 420 0 1 {name=l101 lab=NAND_MID_N}
 C {devices/lab_pin.sym} 4580 450 0 0 {name=l102 lab=CLEAR_B}
 C {devices/lab_pin.sym} 4620 480 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 4620 450 0 1 {name=l104 lab=VSS}
+T {as MSRN1a} 4710 440 0 0 0.20 0.20 {}

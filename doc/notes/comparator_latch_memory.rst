@@ -13,6 +13,6 @@ decision held from the previous clock.
 
 SET and CLEAR now drive one inverter each, and the inverters feed a NAND SR
 latch. Both inverters start every evaluation in the same state, so the load
-is equal whatever the latch holds. A slow ramp at tt then gives a threshold
-within 0.05 mV of zero in both directions, and the four scratch codes are
-the expected ones.
+is equal whatever the latch holds. A ramp in 20 uV steps at tt now flips
+the decision within 12.5 uV of zero in both directions at 0.3, 0.5 and
+0.86 V common mode, and the four scratch codes are the expected ones.

@@ -1,0 +1,95 @@
+# bethall
+
+bethall is a Hall current-sensing channel for a power-management chip, on the
+SKY130 1.8 V devices. A Hall plate's voltage is amplified by an open-loop
+weak-inversion preamp and converted by a 10-bit SAR converter at 153.8 kS/s.
+The preamp's tail current is shaped over temperature so that the channel's
+sensitivity holds within 2% of its 27 C value from -40 to 125 C, and the
+channel removes its own offset at power-up. The supply is 1.62 to 1.98 V. The
+bench provides the 2 MHz clock, a 0.25 V reference and the plate's 1.5 V
+bias, so the full scale is plus and minus 0.25 V at the converter, about plus
+and minus 22 mV of Hall voltage (150 mT) at 27 C.
+
+The gain of the preamp is I_tail R_L / (2 n U_T). The loads and every
+resistor of the bias generator are res_high_po, so gain rests on a resistor
+ratio. The generator forms a PTAT current less a scaled Vbe/R current, and
+adds a hot current that switches on near 80 C and a cold current that fades
+out near 6 C, each a PTAT voltage against a bipolar Vbe over res_high_po. The
+tail current therefore follows the inverse of the plate's sensitivity, which
+falls with the square of temperature (after the temperature drift
+compensation circuit for Hall current sensors of the first reference,
+sections 1.2 and 1.3).
+
+```
+            VPLATE 1.5 V (bench)
+                 |
+           +------------+ HALL_P/N +----------------+ OUTP/N +----------------+ TOP_P/N +--------------------+
+ B ------->| hall_plate |--------->| bethall_preamp |------->| bethall_cdac x2|-------->| bethall_comparator |
+ (bench)   | (bench)    |          | switches, pair |        | bottom-plate   |         | StrongARM, SR latch|
+           +------------+          | R_L, tail      |        | sampled MIM    |         +---------+----------+
+                                   +-------^--------+        +-------^--------+                   | DOUT
+                                           | IBIAS                   | TRACK, SAMPLE_B, UP            v
+                                   +-------+--------+        +-------+------------------------------------+
+                                   | bethall_bias   |<-------| bethall_sequencer (SystemVerilog, d_cosim) |<-- CLK, EN
+                                   | PTAT, CTAT,    | BIAS_EN| 13 clocks a conversion, offset calibration |--> CODE[9:0], VALID, READY
+                                   | hot, cold      |        +--------------------------------------------+
+                                   +----------------+
+```
+
+## Results
+
+The table gives every row of the specification with the run that made the
+figure. Figures marked schematic come from transistor-level runs of the
+xschem netlists with estimated wire loads; no layout is drawn yet, and the
+model is not built yet. Rows that are not met or not built stand in
+[signoff/pending](signoff/pending) with their reason.
+
+RESULTS_TABLE
+
+## Ports
+
+The channel has these ports.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog and logic supply |
+| EN | input | CMOS | high starts bias, wait, calibration and conversion; low resets the logic and powers the bias down |
+| CLK | input | CMOS, 2 MHz | conversion clock |
+| VREF | input | 0.25 V | DAC reference, VSS is the low reference |
+| HALL_P, HALL_N | input | about 0.75 V | plate sense terminals |
+| CODE[9:0] | output | CMOS | calibrated two's complement code, 1 LSB = 0.488 mV at the converter |
+| VALID | output | CMOS | one-clock strobe with each new code |
+| READY | output | CMOS | high once the offset word is valid |
+
+EN must be low while VDD ramps. The offset word is taken at one temperature,
+so a new enable is needed after a large change of die temperature.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: bethall_bias, bethall_preamp, bethall_cdac, bethall_comparator |
+| spice/ | bethall_analog, the level above the leaf cells with drivers and wire loads |
+| rtl/ | bethall_sequencer and its d_cosim wrapper |
+| benches/ | ngspice testbenches, the plate model and the post scripts |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
+| tests/ | pytest tests of the post scripts |
+
+## Build and sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the
+design machines, together with ngspice, xschem, Icarus Verilog and the SKY130
+kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
+
+Two commands set up and run everything on a fresh machine:
+
+```
+make signoff      # installs the Python packages, builds, runs signoff run signoff/bethall.toml
+make test         # installs the Python packages, runs the pytest tests
+```
+
+While designing, one bench runs at one corner with
+`signoff sim signoff/bethall.toml BENCH --corner tt`.
