@@ -51,7 +51,10 @@ xchannel  vdd vss vref hall_p hall_n bias_en cal cal_b track track_b sample_b st
 + upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 dout  bethall_analog
 
 .save i(vdd) i(vref_src) v(en) v(valid) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-.tran 10n {t_stop}
+* The floating top plates hold the sample as charge, and the default reltol
+* lets their voltage wander by several LSB over a conversion.
+.option reltol=1e-4 klu
+.tran 50n {t_stop}
 
 * Power while converting
 .meas tran vdd_current avg i(vdd)      from={t_write1} to={t_stop}

@@ -1,0 +1,110 @@
+================
+bethall datasheet
+================
+
+1. Description
+==============
+
+bethall converts the voltage of a Hall plate into a calibrated 10-bit two's
+complement code at 153.8 kS/s. The plate, biased by the bench at 1.5 V, feeds
+an open-loop nfet_01v8 pair in weak inversion with res_high_po loads. The tail
+current of the pair comes from a bias generator whose output follows the
+inverse of the plate's sensitivity from -40 to 125 C, so the product of plate
+sensitivity and preamp gain stays flat. A bottom-plate sampled cap_mim_m3_1
+DAC with monotonic switching, a StrongARM comparator and a SystemVerilog
+sequencer complete the converter. After enable, the sequencer shorts the
+preamp input, averages eight conversions into an offset word and subtracts it
+from every later code.
+
+The figures in this datasheet come from transistor-level runs of the
+schematics (xschem netlists, kit models, estimated wire loads). None comes
+from an extracted layout, because the core is not drawn yet, and none from the
+behavioural model, which is not built yet.
+
+2. Operation
+============
+
+2.1 Enable and calibration
+--------------------------
+
+EN low resets every register of the sequencer and powers the bias generator
+down. EN is synchronised by two flip-flops, the bias generator is enabled,
+and the sequencer waits 40 clocks for the bias to settle while the preamp
+input is shorted. Eight conversions with the input shorted follow, and their
+sum, 13 bits with three fractional bits after division by eight, is the offset
+word. READY rises with the last calibration conversion. Every later code is
+the raw code less the offset word, rounded and saturated to 10 bits. EN must be
+held low while VDD ramps.
+
+The sequence takes these clocks of the 2 MHz clock.
+
+======================================== ======== ========
+Step                                     Clocks   Time
+======================================== ======== ========
+EN synchroniser                          2        1.0 us
+Bias wait, input shorted                 40       20.0 us
+Eight calibration conversions            104      52.0 us
+First calibrated conversion              13       6.5 us
+======================================== ======== ========
+
+2.2 Conversion
+--------------
+
+A conversion takes 13 clocks. The top plates open on the falling edge of the
+last tracking clock, and the bottom plates leave the preamp outputs on the next
+rising edge. The first comparison gives the sign. For each of the nine
+following bits one binary group of the lower side is lifted from VSS to VREF,
+on the rising edge, and the comparator is strobed in the low half of the clock.
+The code is written on the 11th clock, which also starts tracking, so the
+preamp output has 1.25 us to settle onto the DAC before the next sample.
+
+3. Characteristics
+==================
+
+The table gives the figures of the specification at the three sign-off
+corners. The typical corner is tt, 1.8 V, 27 C. The slow corner is ss,
+1.62 V, -40 C with high resistor and capacitor values, and the fast corner is
+ff, 1.98 V, 125 C with low values. The drift bench sweeps -40, 27 and 125 C
+inside each corner. Every figure is from the schematic, run by
+``signoff sim signoff/bethall.toml BENCH --corner CORNER``.
+
+CHARACTERISTICS_TABLE
+
+4. Sensitivity over temperature
+===============================
+
+The sensitivity is the least-squares slope of the differential preamp output
+over five fields. Over plus and minus 75 mT the preamp's tanh compression is
+small, over the full plus and minus 150 mT it is larger, and the tail current
+is shaped for the middle of the two, so both spans stay inside 2 %. Figure 1
+shows both spans at nine temperatures from the drift bench at tt.
+
+.. figure:: figures/drift.png
+
+   Figure 1. Sensitivity change against 27 C, drift bench, tt, schematic.
+
+5. Start-up and first codes
+===========================
+
+Figure 2 shows the top bench at tt. The field is +75 mT through calibration
+and the first code, then -75 mT and 0 mT, each stepped as the next conversion
+starts to track. The codes are +257, -256 and +1 LSB against +256, -256 and 0.
+
+.. figure:: figures/top_codes.png
+
+   Figure 2. EN, READY, VALID and the codes, top bench, tt, schematic.
+
+6. Limitations
+==============
+
+The offset word is taken at one temperature. The preamp gain moves by about a
+third from 27 to 125 C, so a preamp offset calibrated at 27 C grows again as
+the die warms. The plan estimates about 2.3 LSB at 125 C for 0.3 mV of preamp
+offset; this has not been simulated yet. A new enable is needed after a large
+change of die temperature.
+
+The power figure is the transistor circuit from VDD and VREF. The sequencer
+runs in cosimulation and draws no current there, and its power from the flow
+is not added yet.
+
+Items not met or not built are listed in signoff/pending.

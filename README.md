@@ -16,9 +16,10 @@ ratio. The generator forms a PTAT current less a scaled Vbe/R current, and
 adds a hot current that switches on near 80 C and a cold current that fades
 out near 6 C, each a PTAT voltage against a bipolar Vbe over res_high_po. The
 tail current therefore follows the inverse of the plate's sensitivity, which
-falls with the square of temperature (after the temperature drift
-compensation circuit for Hall current sensors of the first reference,
-sections 1.2 and 1.3).
+falls with the square of temperature. The principle and the piecewise hot and
+cold currents follow "Design of temperature drift compensation circuit for
+Hall current sensor" (Journal of Electronic Measurement and Instrumentation),
+sections 1.2 and 1.3.
 
 ```
             VPLATE 1.5 V (bench)
