@@ -7,10 +7,10 @@ bethall top: whole channel with the sequencer in d_cosim
 .include ../spice/bethall_analog.spice
 
 .param vdd=1.8 vref=0.25 vplate=1.5
-.param tclk=500n t_en=2u
+.param tclk=500n t_en=1u
 .param t_write1={t_en + 157.5*tclk}
 .param t_write2={t_write1 + 13*tclk}
-.param t_stop={t_write2 + 14*tclk}
+.param t_stop={t_write2 + 13.5*tclk}
 
 * Supplies and references
 vdd       vdd       0  {vdd}
@@ -53,7 +53,7 @@ xchannel  vdd vss vref hall_p hall_n bias_en cal cal_b track track_b sample_b st
 .save i(vdd) i(vref_src) v(en) v(valid) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 * The floating top plates hold the sample as charge, and the default reltol
 * lets their voltage wander by several LSB over a conversion.
-.option reltol=1e-4 klu
+.option reltol=1e-4
 .tran 50n {t_stop}
 
 * Power while converting

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bench_io import BenchDataError, report
+
 SWEEP_FILE = "drift_sweep.txt"
 HEADER = ["v-sweep", "celsius_col", "vdiff"]
 
@@ -17,10 +19,6 @@ RANGE_C = (-40.0, -20.0, 0.0, 6.0, 27.0, 50.0, 80.0, 100.0, 125.0)
 HALF_SPAN_MT = (-75.0, -37.5, 0.0, 37.5, 75.0)
 FULL_SPAN_MT = (-150.0, -75.0, 0.0, 75.0, 150.0)
 MATCH_TOLERANCE = 1e-6
-
-
-class BenchDataError(Exception):
-    pass
 
 
 def read_sweep(path):
@@ -95,15 +93,7 @@ def main(argv):
         print("drift.py: no sweep file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    try:
-        results = figures(read_sweep(path))
-    except BenchDataError as error:
-        print(f"drift.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("drift.py", lambda: figures(read_sweep(path)))
 
 
 if __name__ == "__main__":

@@ -8,13 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from bench_io import BenchDataError, report
+
 CODE_BITS = 10
 HALF_SCALE_LSB = 256
 COLUMNS = 3 + CODE_BITS
-
-
-class BenchDataError(Exception):
-    pass
 
 
 def read_columns(path):
@@ -82,14 +80,7 @@ def figures(time, vectors, settle=100e-9):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(*read_columns(folder / "top_codes.txt"))
-    except BenchDataError as error:
-        print(f"top.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("top.py", lambda: figures(*read_columns(folder / "top_codes.txt")))
 
 
 if __name__ == "__main__":
