@@ -32,12 +32,12 @@ $(SEQUENCER): rtl/bethall_sequencer.sv rtl/bethall_sequencer_cosim.sv
 signoff: setup all
 	signoff run signoff/bethall.toml
 
-# Datasheet figures from the typical-corner runs of signoff sim
-PLOT_RUNS := build/signoff/bethall.sim
+# Datasheet figures from the typical corner of the last whole sign-off run
+PLOT_RUNS := build/signoff/bethall/spec
 
 plots: setup
-	python3 tools/plots.py --drift $(PLOT_RUNS).drift/spec/drift/tt/drift_sweep.txt \
-		--top $(PLOT_RUNS).top/spec/top/tt/top_codes.txt
+	python3 tools/plots.py --drift $(PLOT_RUNS)/drift/tt/drift_sweep.txt \
+		--top $(PLOT_RUNS)/top/tt/top_codes.txt
 
 test: setup
 	python3 -m pytest -q tests

@@ -65,10 +65,71 @@ The table gives the figures of the specification at the three sign-off
 corners. The typical corner is tt, 1.8 V, 27 C. The slow corner is ss,
 1.62 V, -40 C with high resistor and capacitor values, and the fast corner is
 ff, 1.98 V, 125 C with low values. The drift bench sweeps -40, 27 and 125 C
-inside each corner. Every figure is from the schematic, run by
-``signoff sim signoff/bethall.toml BENCH --corner CORNER``.
+inside each corner. Every figure is from the schematic, in the whole run of
+``signoff run signoff/bethall.toml`` on 2026-12-20.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - drift
+     - sens_error_pct (%)
+     - at most 2
+     - 0.41
+     - 0.55
+     - 0.73
+   * - drift_fullscale (project)
+     - sens_error_fullscale_pct (%)
+     - at most 2
+     - 0.45
+     - 0.99
+     - 0.13
+   * - noise (.noise estimate)
+     - vn_uvrms (uVrms)
+     - at most 10
+     - 2.74
+     - 2.92
+     - 2.79
+   * - first_code
+     - first_code_us (us)
+     - at most 100
+     - 78.75
+     - 78.75
+     - 78.75
+   * - function_tt, function
+     - gain_error_pct (%)
+     - -5 to 5 at tt, -10 to 10
+     - -0.20
+     - -2.15
+     - -0.59
+   * - power (without the sequencer)
+     - power_uw (uW)
+     - at most 400 at tt
+     - 144.8
+     - 93.1
+     - 279.6
+   * - stability
+     - phase_margin_deg (deg)
+     - at least 45
+     - 63.2
+     - 66.6
+     - 52.0
+   * - startup
+     - settle_us (us)
+     - at most 20
+     - 8.73
+     - 10.26
+     - 7.67
+
+The offset, sndr and model_drift rows need the behavioural model, and the
+logic and flow rows need the logic bench and the flow. None of these is built
+yet. The power row holds at tt only, and the slow and fast figures are
+printed for reference.
 
 4. Sensitivity over temperature
 ===============================
@@ -81,18 +142,20 @@ shows both spans at nine temperatures from the drift bench at tt.
 
 .. figure:: figures/drift.png
 
-   Figure 1. Sensitivity change against 27 C, drift bench, tt, schematic.
+   Figure 1. Sensitivity change against 27 C, drift bench, tt, schematic,
+   whole sign-off run of 2026-12-20.
 
 5. Start-up and first codes
 ===========================
 
 Figure 2 shows the top bench at tt. The field is +75 mT through calibration
 and the first code, then -75 mT and 0 mT, each stepped as the next conversion
-starts to track. The codes are +257, -256 and +1 LSB against +256, -256 and 0.
+starts to track. The codes are +256, -255 and 0 LSB against +256, -256 and 0.
 
 .. figure:: figures/top_codes.png
 
-   Figure 2. EN, READY, VALID and the codes, top bench, tt, schematic.
+   Figure 2. EN, READY, VALID and the codes, top bench, tt, schematic,
+   whole sign-off run of 2026-12-20.
 
 6. Limitations
 ==============
@@ -108,3 +171,6 @@ runs in cosimulation and draws no current there, and its power from the flow
 is not added yet.
 
 Items not met or not built are listed in signoff/pending.
+
+The figures of this datasheet are drawn by ``make plots`` (tools/plots.py)
+from the typical-corner files of the last whole sign-off run.

@@ -75,7 +75,9 @@ it is named and the part stands in signoff/pending.
        that 11 bits need.
      - minor
      - Tracking runs from the write clock, 1.25 us, 8.7 time constants.
-     - top bench, whose codes are read right after each field step
+     - top bench, whose codes are read right after each field step; the sized
+       preamp settles to about 1 % at slow, which stays open in
+       signoff/pending (tracking_settling)
    * - R8
      - Logic in d_cosim draws no current, so the power row cannot see the
        sequencer.

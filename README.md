@@ -39,38 +39,40 @@ sections 1.2 and 1.3.
 
 ## Results
 
-The table gives every row of the specification with the run that made the
-figure. Figures marked schematic come from transistor-level runs of the
-xschem netlists with estimated wire loads; no layout is drawn yet, and the
-model is not built yet. Rows that are not met or not built stand in
-[signoff/pending](signoff/pending) with their reason.
+Every row of the specification is listed with the bench that made its
+figure. No layout is drawn yet and the model is not built yet, so every
+figure comes from the schematic. Rows that are not met or not built stand in
+[signoff/pending](signoff/pending) with their reason. The sign-off verdict
+is SIGNOFF OPEN.
 
-The figures below are from `signoff run signoff/bethall.toml` on the
-schematic (transistors, estimated wire loads) at the three corners: tt is
-tt, 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high resistors and
-capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
+The figures below are from the whole run of `signoff run
+signoff/bethall.toml` on 2026-12-20, on the schematic (transistors and
+estimated wire loads). The typical corner tt is tt, 1.8 V and 27 C. The slow
+corner is ss, 1.62 V and -40 C with high resistors and capacitors, and the
+fast corner is ff, 1.98 V and 125 C with low resistors and capacitors.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| drift | sens_error_pct (%) | at most 2 (stretch 0.75) | DRIFT_TT | DRIFT_SLOW | DRIFT_FAST | drift bench, schematic |
-| drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | FS_TT | FS_SLOW | FS_FAST | drift bench, schematic |
-| noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | NOISE_TT | NOISE_SLOW | NOISE_FAST | noise bench, schematic, .noise estimate |
-| first_code | first_code_us (us) | at most 100 | FC_TT | FC_SLOW | FC_FAST | top bench, schematic |
-| function_tt | gain_error_pct (%) | -5 to 5, tt only | GE_TT | | | top bench, schematic |
-| function | gain_error_pct (%) | -10 to 10 | GE_TT | GE_SLOW | GE_FAST | top bench, schematic |
-| power | power_uw (uW) | at most 400, tt only | PW_TT | | | top bench, schematic, without the sequencer |
-| stability | phase_margin_deg (deg) | at least 45 | PM_TT | PM_SLOW | PM_FAST | stability bench, schematic |
-| startup | settle_us (us) | at most 20 | SU_TT | SU_SLOW | SU_FAST | startup bench, schematic |
+| drift | sens_error_pct (%) | at most 2 (stretch 0.75) | 0.41 | 0.55 | 0.73 | drift bench, schematic |
+| drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | 0.45 | 0.99 | 0.13 | drift bench, schematic |
+| noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | 2.74 | 2.92 | 2.79 | noise bench, schematic, .noise estimate |
+| first_code | first_code_us (us) | at most 100 | 78.75 | 78.75 | 78.75 | top bench, schematic |
+| function_tt | gain_error_pct (%) | -5 to 5, tt only | -0.20 | | | top bench, schematic |
+| function | gain_error_pct (%) | -10 to 10 | -0.20 | -2.15 | -0.59 | top bench, schematic |
+| power | power_uw (uW) | at most 400, tt only | 144.8 | | | top bench, schematic, without the sequencer |
+| stability | phase_margin_deg (deg) | at least 45 | 63.2 | 66.6 | 52.0 | stability bench, schematic |
+| startup | settle_us (us) | at most 20 | 8.73 | 10.26 | 7.67 | startup bench, schematic |
 | offset | residual_lsb (LSB) | at most 2 | not built | | | model, pending |
 | sndr | sndr_db (dB) | at least 40 | not built | | | model, pending |
 | model_drift | error_pct (%) | at most 0.5 | not built | | | model, pending |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | not built | | | Icarus, pending |
 | setup_slack, hold_slack, route | slack (ns), violations | at least 0, 0 | not built | | | OpenROAD flow, pending |
 
-The top bench also prints the codes at +75, -75 and 0 mT. They read
-CODES_TT at tt, CODES_SLOW at slow and CODES_FAST at fast, against +256,
--256 and 0. The slow corner's shortfall is the tracking settling described in
-doc/notes/top_tracking_slow.rst. The datasheet is doc/datasheet.rst.
+The top bench also prints the codes at +75, -75 and 0 mT, which should read
++256, -256 and 0. They read +256, -255 and 0 at tt, +252, -249 and -2 at
+slow, and +255, -254 and 0 at fast. The shortfall at the slow corner comes
+from tracking settling, described in doc/notes/top_tracking_slow.rst. The
+datasheet is doc/datasheet.rst.
 
 ## Ports
 
@@ -101,6 +103,7 @@ so a new enable is needed after a large change of die temperature.
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
 | tests/ | pytest tests of the post scripts |
+| tools/ | generator of the datasheet figures (`make plots`) |
 
 ## Build and sign-off
 
