@@ -25,9 +25,7 @@ def drift_figure(sweep_file, output, label):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
 
     for fields, name in ((drift.HALF_SPAN_MT, "plus and minus 75 mT"), (drift.FULL_SPAN_MT, "plus and minus 150 mT")):
-        reference = drift.slope(drift.find_curve(sweep, drift.REFERENCE_C), fields)
-        error = [100 * (drift.slope(drift.find_curve(sweep, celsius), fields) / reference - 1) for celsius in temperatures]
-        axes.plot(temperatures, error, marker="o", label=name)
+        axes.plot(temperatures, drift.errors_pct(sweep, temperatures, fields), marker="o", label=name)
 
     for limit in (-2, 2):
         axes.axhline(limit, color="red", linewidth=0.8)

@@ -65,13 +65,17 @@ def slope(curve, fields):
     return np.polyfit(np.array(fields), np.array(values), 1)[0]
 
 
-def worst_error_pct(sweep, temperatures, fields):
-    """Worst |S(T)/S(27 C) - 1| over the temperatures, in percent."""
+def errors_pct(sweep, temperatures, fields):
+    """S(T)/S(27 C) - 1 at each temperature, in percent, with its sign."""
     reference = slope(find_curve(sweep, REFERENCE_C), fields)
     if reference == 0:
         raise BenchDataError("sensitivity at 27 C is zero")
-    errors = [abs(slope(find_curve(sweep, celsius), fields) / reference - 1) for celsius in temperatures]
-    return 100 * max(errors)
+    return [100 * (slope(find_curve(sweep, celsius), fields) / reference - 1) for celsius in temperatures]
+
+
+def worst_error_pct(sweep, temperatures, fields):
+    """Worst |S(T)/S(27 C) - 1| over the temperatures, in percent."""
+    return max(abs(error) for error in errors_pct(sweep, temperatures, fields))
 
 
 def figures(sweep):
