@@ -7,7 +7,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/sequencer/bethall_sequencer.vvp
 
-.PHONY: all setup netlists sequencer signoff test plots clean
+.PHONY: all setup netlists sequencer signoff test plots crossings clean
 
 all: netlists sequencer
 
@@ -38,6 +38,21 @@ PLOT_RUNS := build/signoff/bethall/spec
 plots: setup
 	python3 tools/plots.py --drift $(PLOT_RUNS)/drift/tt/drift_sweep.txt \
 		--top $(PLOT_RUNS)/top/tt/top_codes.txt
+
+# Crossing corners, outside CI: one bench at a time at every crossing corner,
+# logged under build/crossings (BENCHES=drift settle ... narrows the set)
+CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' benches/crossings.toml)
+BENCHES   ?= startup stability drift noise
+
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(BENCHES); do \
+		for corner in $(CROSSINGS); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner \
+				> build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner failed"; \
+			grep -h "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
 
 test: setup
 	python3 -m pytest -q tests
