@@ -78,7 +78,9 @@ cwb_n     topb_n    0  15f
 * Each latch starts holding the answer opposite to the one expected
 .ic v(cmpa_p)=0 v(cmpa_n)={vdd} v(cmpb_p)={vdd} v(cmpb_n)=0
 
-.option reltol=1e-4
+* A quarter LSB is 0.12 mV, and the default reltol leaves about 0.1 mV of
+* numerical offset in the decision, so the steps are held tighter.
+.option reltol=1e-5
 
 .control
 set num_threads=1
