@@ -29,8 +29,15 @@ $(SEQUENCER): rtl/bethall_sequencer.sv rtl/bethall_sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s bethall_sequencer_cosim $^
 
+# Every configuration in signoff/, where SIGNOFF FAIL fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: setup all
-	signoff run signoff/bethall.toml
+	status=0; \
+	for config in $(sort $(CONFIGS)); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Datasheet figures from the typical corner of the last whole sign-off run
 PLOT_RUNS := build/signoff/bethall/spec
