@@ -26,54 +26,84 @@ vcalb   cal_b   0       {vdd}
 xload   vdd 0 hall_p hall_n outp outn ref 0 cal_b bethall_preamp
 
 * ----------------------------------------------------------------------------
-* Current injection at the load side of each break
+* Injection at each loop break
 * ----------------------------------------------------------------------------
-* Each loop is opened at its zero-volt source inside the cell (VLOOPA for A1,
-* VLOOPC for A2). A voltage run and a current run are combined by the
-* double-injection formula, so the loading on both sides of the break is kept.
-icore   0       xdut.pg 0 ac 0
-ictat   0       xdut.pc 0 ac 0
+* Each loop is opened at its break resistor inside the cell (RLOOPA from A1O
+* to PG, RLOOPC from PCA to PC). A current source across the resistor acts as
+* a series voltage source of R times its current, placed between the resistor
+* and the load side, so no zero-volt probe is needed in the cell. The branch
+* current in the shunt run follows from the resistor's terminal voltages. The
+* voltage run and the shunt run are combined by the double-injection formula.
+ivcore  xdut.pg xdut.a1o dc 0 ac 0
+icore   0       xdut.pg  dc 0 ac 0
+ivctat  xdut.pc xdut.pca dc 0 ac 0
+ictat   0       xdut.pc  dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xdut.a1o) v(xdut.pg) i(v.xdut.vloopa) v(xdut.pca) v(xdut.pc) i(v.xdut.vloopc)
-+ v(xdut.va) v(xdut.vb) v(xdut.ta1) i(vload)
+save v(xdut.a1o) v(xdut.pg) v(xdut.pca) v(xdut.pc) v(xdut.va) v(xdut.vb)
++ v(xdut.ta1) v(xdut.su) i(vload)
 
 * operating point
 op
-let a1_offset = (v(xdut.vb) - v(xdut.va)) * 1000
-let tail_vds  = v(xdut.ta1)
-let ibias_op  = i(vload) * 1e6
+let a1_offset    = (v(xdut.vb) - v(xdut.va)) * 1000
+let tail_vds     = v(xdut.ta1)
+let ibias_op     = i(vload) * 1e6
+let startup_node = v(xdut.su) * 1000
+let drop_core    = v(xdut.a1o) - v(xdut.pg)
+let drop_ctat    = v(xdut.pca) - v(xdut.pc)
+set drop_core    = $&drop_core
+set drop_ctat    = $&drop_ctat
 echo "a1_offset_mv = $&a1_offset"
 echo "tail_vds_v = $&tail_vds"
 echo "ibias_ua = $&ibias_op"
+echo "startup_node_mv = $&startup_node"
 
-* A1 loop, voltage run then current run
-alter @v.xdut.vloopa[acmag] = 1
+* Break resistances from a 10 uA step across each. PG and PC only drive gates,
+* so the step returns through the resistor alone.
+alter @ivcore[dc] = 10u
+alter @ivctat[dc] = 10u
+op
+let r_core = (v(xdut.a1o) - v(xdut.pg) - $drop_core) / 10u
+let r_ctat = (v(xdut.pca) - v(xdut.pc) - $drop_ctat) / 10u
+alter @ivcore[dc] = 0
+alter @ivctat[dc] = 0
+let r_core_kohm = r_core / 1e3
+let r_ctat_kohm = r_ctat / 1e3
+set break_plot = $curplot
+
+* A step that did not come back through the resistor fails both loops.
+let break_ok = (r_core gt 100) & (r_core lt 1e5) & (r_ctat gt 100) & (r_ctat lt 1e5)
+set break_ok = $&break_ok
+echo "r_break_core_kohm = $&r_core_kohm"
+echo "r_break_ctat_kohm = $&r_ctat_kohm"
+
+* A1 loop, voltage run then shunt run
+alter @ivcore[acmag] = 1
 ac dec 40 10 1g
 set core_voltage = $curplot
-alter @v.xdut.vloopa[acmag] = 0
+alter @ivcore[acmag] = 0
 alter @icore[acmag] = 1
 ac dec 40 10 1g
 set core_current = $curplot
 alter @icore[acmag] = 0
 
-* A2 loop, voltage run then current run
-alter @v.xdut.vloopc[acmag] = 1
+* A2 loop, voltage run then shunt run
+alter @ivctat[acmag] = 1
 ac dec 40 10 1g
 set ctat_voltage = $curplot
-alter @v.xdut.vloopc[acmag] = 0
+alter @ivctat[acmag] = 0
 alter @ictat[acmag] = 1
 ac dec 40 10 1g
 set ctat_current = $curplot
 
 * loop gains
-let tv_core = -{$core_voltage}.v(xdut.a1o) / {$core_voltage}.v(xdut.pg)
-let ip_core = {$core_current}.i(v.xdut.vloopa)
+let tv_core = -({$core_voltage}.v(xdut.pg) + {$break_plot}.r_core) / {$core_voltage}.v(xdut.pg)
+let ip_core = ({$core_current}.v(xdut.a1o) - {$core_current}.v(xdut.pg)) / {$break_plot}.r_core
 let ti_core = -ip_core / (ip_core + 1)
 let t_core  = (tv_core * ti_core - 1) / (tv_core + ti_core + 2)
-let tv_ctat = -{$ctat_voltage}.v(xdut.pca) / {$ctat_voltage}.v(xdut.pc)
-let ip_ctat = {$ctat_current}.i(v.xdut.vloopc)
+let tv_ctat = -({$ctat_voltage}.v(xdut.pc) + {$break_plot}.r_ctat) / {$ctat_voltage}.v(xdut.pc)
+let ip_ctat = ({$ctat_current}.v(xdut.pca) - {$ctat_current}.v(xdut.pc)) / {$break_plot}.r_ctat
 let ti_ctat = -ip_ctat / (ip_ctat + 1)
 let t_ctat  = (tv_ctat * ti_ctat - 1) / (tv_ctat + ti_ctat + 2)
 let db_core = db(t_core)
@@ -101,6 +131,10 @@ if abs(ph_core[0]) > 90
   let pm_core = -180
 end
 if abs(ph_ctat[0]) > 90
+  let pm_ctat = -180
+end
+if $break_ok = 0
+  let pm_core = -180
   let pm_ctat = -180
 end
 let dc_core = db_core[0]

@@ -185,18 +185,19 @@ C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
 C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
 C {devices/lab_pin.sym} 2780 1460 0 0 {name=l112 lab=VSS}
 T {460 kOhm bias filter} 2930 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
-T {4 pF bias filter} 2930 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {4 pF bias filter, 4 units under the 30 um MIM limit} 2930 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1O}
 C {devices/lab_pin.sym} 2800 1890 0 0 {name=l116 lab=X1}
-T {3.2 pF Miller} 2930 1850 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 2800 2060 0 0 {name=VLOOPA value=0}
+T {3.2 pF Miller, 2 units under the 30 um MIM limit} 2930 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2060 0 0 {name=RLOOPA W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2780 2060 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 2800 2030 0 0 {name=l117 lab=A1O}
 C {devices/lab_pin.sym} 2800 2090 0 0 {name=l118 lab=PG}
-T {loop break of A1, zero volts} 2930 2050 0 0 0.2 0.2 {}
+T {2.4 kOhm loop break of A1, pole near 20 MHz} 2930 2050 0 0 0.2 0.2 {}
 T {CTAT branch} 3600 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 60 0 0 {name=MC1 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l119 lab=PCD}
@@ -228,10 +229,11 @@ C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
 C {devices/lab_pin.sym} 3720 890 0 1 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 3720 860 0 1 {name=l138 lab=VSS}
 T {1 unit, 0.57 uA tail} 3830 850 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 3700 1060 0 0 {name=VLOOPC value=0}
+C {sky130_fd_pr/res_high_po.sym} 3700 1060 0 0 {name=RLOOPC W=0.69 L=1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3680 1060 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=PCA}
 C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=PC}
-T {loop break of A2, zero volts} 3830 1050 0 0 0.2 0.2 {}
+T {1.0 kOhm loop break of A2, pole above 100 MHz} 3830 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PCA}
 C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=RCT}
