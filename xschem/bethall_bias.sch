@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 1020 90 0 1 {name=l37 lab=SU}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l38 lab=ENB}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l40 lab=VDD}
-T {L=20 weak pull-up, well under MSN} 1130 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {L=20, the longest bin, pulls SU up with 0.3 to 1 uA} 1130 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=8 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l41 lab=SU}
-C {devices/lab_pin.sym} 980 260 0 0 {name=l42 lab=NB}
+C {devices/lab_pin.sym} 980 260 0 0 {name=l42 lab=NBF}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l44 lab=VSS}
-T {2 units, 1.1 uA pulls SU low} 1130 250 0 0 0.2 0.2 {}
+T {8 units sink 2 I_NB, over 3x the worst MSP current, gate on NBF so SU falls once CF has charged} 1130 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=MSK L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 980 460 0 0 {name=l46 lab=SU}
@@ -98,18 +98,48 @@ C {devices/lab_pin.sym} 1020 890 0 1 {name=l55 lab=NB}
 C {devices/lab_pin.sym} 1020 860 0 1 {name=l56 lab=VSS}
 T {shorts RF until the core runs} 1130 850 0 0 0.2 0.2 {}
 T {PTAT core} 1800 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 60 0 0 {name=MP1 L=4 W=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 60 0 0 {name=MP1A L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 90 0 1 {name=l57 lab=VA}
 C {devices/lab_pin.sym} 1880 60 0 0 {name=l58 lab=PG}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1920 60 0 1 {name=l60 lab=VDD}
-T {4 units, 4.6 uA, lvt for 1.62 V at -40 C} 2030 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2 L=4 W=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 60 0 0 {name=MP1B L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2080 90 0 1 {name=l301 lab=VA}
+C {devices/lab_pin.sym} 2040 60 0 0 {name=l302 lab=PG}
+C {devices/lab_pin.sym} 2080 30 0 1 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 2080 60 0 1 {name=l304 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 60 0 0 {name=MP1C L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2240 90 0 1 {name=l305 lab=VA}
+C {devices/lab_pin.sym} 2200 60 0 0 {name=l306 lab=PG}
+C {devices/lab_pin.sym} 2240 30 0 1 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 2240 60 0 1 {name=l308 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 60 0 0 {name=MP1D L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2400 90 0 1 {name=l309 lab=VA}
+C {devices/lab_pin.sym} 2360 60 0 0 {name=l310 lab=PG}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} 2400 60 0 1 {name=l312 lab=VDD}
+T {PTAT mirror, 4 unit instances interleaved with MP2, 4.6 uA, lvt for 1.62 V at -40 C} 1880 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2A L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VB}
 C {devices/lab_pin.sym} 1880 260 0 0 {name=l62 lab=PG}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1920 260 0 1 {name=l64 lab=VDD}
-T {4 units, 4.6 uA} 2030 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 260 0 0 {name=MP2B L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2080 290 0 1 {name=l313 lab=VB}
+C {devices/lab_pin.sym} 2040 260 0 0 {name=l314 lab=PG}
+C {devices/lab_pin.sym} 2080 230 0 1 {name=l315 lab=VDD}
+C {devices/lab_pin.sym} 2080 260 0 1 {name=l316 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 260 0 0 {name=MP2C L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2240 290 0 1 {name=l317 lab=VB}
+C {devices/lab_pin.sym} 2200 260 0 0 {name=l318 lab=PG}
+C {devices/lab_pin.sym} 2240 230 0 1 {name=l319 lab=VDD}
+C {devices/lab_pin.sym} 2240 260 0 1 {name=l320 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MP2D L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2400 290 0 1 {name=l321 lab=VB}
+C {devices/lab_pin.sym} 2360 260 0 0 {name=l322 lab=PG}
+C {devices/lab_pin.sym} 2400 230 0 1 {name=l323 lab=VDD}
+C {devices/lab_pin.sym} 2400 260 0 1 {name=l324 lab=VDD}
+T {PTAT mirror, 4 unit instances interleaved with MP1, 4.6 uA} 1880 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=24.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
@@ -119,67 +149,72 @@ C {sky130_fd_pr/pnp_05v5.sym} 1900 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l68 lab=VA}
 C {devices/lab_pin.sym} 1880 660 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1920 690 0 1 {name=l70 lab=VSS}
-T {unit emitter} 2030 650 0 0 0.2 0.2 {}
+T {unit emitter, own instance, centre of the 3 x 3 array} 2030 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1900 860 0 0 {name=Q8 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 830 0 1 {name=l71 lab=VBQ}
 C {devices/lab_pin.sym} 1880 860 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1920 890 0 1 {name=l73 lab=VSS}
-T {8 units, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNB L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {8 units in one instance, one mismatch draw, ring of the 3 x 3 array, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNBA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NB}
 C {devices/lab_pin.sym} 1880 1060 0 0 {name=l75 lab=PG}
 C {devices/lab_pin.sym} 1920 1030 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1920 1060 0 1 {name=l77 lab=VDD}
-T {2 units, 2.3 uA into NB} 2030 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1060 0 0 {name=MPNBB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1090 0 1 {name=l325 lab=NB}
+C {devices/lab_pin.sym} 2040 1060 0 0 {name=l326 lab=PG}
+C {devices/lab_pin.sym} 2080 1030 0 1 {name=l327 lab=VDD}
+C {devices/lab_pin.sym} 2080 1060 0 1 {name=l328 lab=VDD}
+T {PTAT mirror, 2 unit instances in the mirror row, 2.3 uA into NB} 1880 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1260 0 0 {name=MNB L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 1880 1260 0 0 {name=l79 lab=NB}
 C {devices/lab_pin.sym} 1920 1290 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1920 1260 0 1 {name=l81 lab=VSS}
-T {4 units, 0.57 uA a sink unit} 2030 1250 0 0 0.2 0.2 {}
+T {4 units in one instance, one mismatch draw, 0.57 uA a unit} 2030 1250 0 0 0.2 0.2 {}
 T {Op-amp A1} 2700 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 60 0 0 {name=MA1 L=10 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l82 lab=X1}
 C {devices/lab_pin.sym} 2780 60 0 0 {name=l83 lab=VB}
 C {devices/lab_pin.sym} 2820 90 0 1 {name=l84 lab=TA1}
 C {devices/lab_pin.sym} 2820 60 0 1 {name=l85 lab=VSS}
-T {W L 300 um2, wide for tail headroom} 2930 50 0 0 0.2 0.2 {}
+T {W L 300 um2 for offset and tail headroom, own instance, ABBA with MA2} 2930 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 260 0 0 {name=MA2 L=10 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 230 0 1 {name=l86 lab=X1D}
 C {devices/lab_pin.sym} 2780 260 0 0 {name=l87 lab=VA}
 C {devices/lab_pin.sym} 2820 290 0 1 {name=l88 lab=TA1}
 C {devices/lab_pin.sym} 2820 260 0 1 {name=l89 lab=VSS}
-T {W L 300 um2, wide for tail headroom} 2930 250 0 0 0.2 0.2 {}
+T {W L 300 um2, own instance, ABBA with MA1} 2930 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 460 0 0 {name=MA3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 490 0 1 {name=l90 lab=X1D}
 C {devices/lab_pin.sym} 2780 460 0 0 {name=l91 lab=X1D}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 2820 460 0 1 {name=l93 lab=VDD}
-T {1 unit load} 2930 450 0 0 0.2 0.2 {}
+T {load unit, own instance} 2930 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 690 0 1 {name=l94 lab=X1}
 C {devices/lab_pin.sym} 2780 660 0 0 {name=l95 lab=X1D}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l96 lab=VDD}
 C {devices/lab_pin.sym} 2820 660 0 1 {name=l97 lab=VDD}
-T {1 unit load} 2930 650 0 0 0.2 0.2 {}
+T {load unit, own instance} 2930 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 860 0 0 {name=MA5 L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l98 lab=TA1}
 C {devices/lab_pin.sym} 2780 860 0 0 {name=l99 lab=NBF}
 C {devices/lab_pin.sym} 2820 890 0 1 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 2820 860 0 1 {name=l101 lab=VSS}
-T {2 units, 1.1 uA tail} 2930 850 0 0 0.2 0.2 {}
+T {2 units in one instance, 1.1 uA tail} 2930 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1060 0 0 {name=MA6 L=4 W=8 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1090 0 1 {name=l102 lab=A1O}
 C {devices/lab_pin.sym} 2780 1060 0 0 {name=l103 lab=X1}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 2820 1060 0 1 {name=l105 lab=VDD}
-T {6 units, load density, no systematic offset} 2930 1050 0 0 0.2 0.2 {}
+T {6 units in one instance, load density, no systematic offset} 2930 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1260 0 0 {name=MA7 L=8 W=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=A1O}
 C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
 C {devices/lab_pin.sym} 2820 1290 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 2820 1260 0 1 {name=l109 lab=VSS}
-T {6 units, 3.5 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
+T {6 units in one instance, 3.5 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
 C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
@@ -204,25 +239,25 @@ C {devices/lab_pin.sym} 3720 30 0 1 {name=l119 lab=PCD}
 C {devices/lab_pin.sym} 3680 60 0 0 {name=l120 lab=RCT}
 C {devices/lab_pin.sym} 3720 90 0 1 {name=l121 lab=TA2}
 C {devices/lab_pin.sym} 3720 60 0 1 {name=l122 lab=VSS}
-T {A2 input, lvt for Vbe at 125 C} 3830 50 0 0 0.2 0.2 {}
+T {A2 input, own instance, lvt for Vbe at 125 C} 3830 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 260 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 230 0 1 {name=l123 lab=PCA}
 C {devices/lab_pin.sym} 3680 260 0 0 {name=l124 lab=VA}
 C {devices/lab_pin.sym} 3720 290 0 1 {name=l125 lab=TA2}
 C {devices/lab_pin.sym} 3720 260 0 1 {name=l126 lab=VSS}
-T {A2 input} 3830 250 0 0 0.2 0.2 {}
+T {A2 input, own instance} 3830 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 460 0 0 {name=MC3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 490 0 1 {name=l127 lab=PCD}
 C {devices/lab_pin.sym} 3680 460 0 0 {name=l128 lab=PCD}
 C {devices/lab_pin.sym} 3720 430 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 3720 460 0 1 {name=l130 lab=VDD}
-T {1 unit load} 3830 450 0 0 0.2 0.2 {}
+T {load unit, own instance} 3830 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 660 0 0 {name=MC4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 690 0 1 {name=l131 lab=PCA}
 C {devices/lab_pin.sym} 3680 660 0 0 {name=l132 lab=PCD}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 3720 660 0 1 {name=l134 lab=VDD}
-T {1 unit load} 3830 650 0 0 0.2 0.2 {}
+T {load unit, own instance} 3830 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 860 0 0 {name=MC5 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 830 0 1 {name=l135 lab=TA2}
 C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
@@ -238,24 +273,34 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=10
 C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PCA}
 C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=RCT}
 T {0.2 pF Miller} 3830 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPC L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCT}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
 C {devices/lab_pin.sym} 3720 1430 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 3720 1460 0 1 {name=l146 lab=VDD}
-T {2 units, I_C = 2.9 uA} 3830 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1460 0 0 {name=MPCB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3880 1490 0 1 {name=l329 lab=RCT}
+C {devices/lab_pin.sym} 3840 1460 0 0 {name=l330 lab=PC}
+C {devices/lab_pin.sym} 3880 1430 0 1 {name=l331 lab=VDD}
+C {devices/lab_pin.sym} 3880 1460 0 1 {name=l332 lab=VDD}
+T {CTAT mirror, 2 unit instances in the mirror row, I_C = 2.9 uA} 3680 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=520.21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
 T {246 kOhm, trims b} 3830 1650 0 0 0.2 0.2 {}
 T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPK L=4 W=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPKA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKT}
 C {devices/lab_pin.sym} 4580 60 0 0 {name=l151 lab=PG}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 4620 60 0 1 {name=l153 lab=VDD}
-T {2 units, 2.3 uA PTAT string} 4730 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 60 0 0 {name=MPKB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4780 90 0 1 {name=l333 lab=VKT}
+C {devices/lab_pin.sym} 4740 60 0 0 {name=l334 lab=PG}
+C {devices/lab_pin.sym} 4780 30 0 1 {name=l335 lab=VDD}
+C {devices/lab_pin.sym} 4780 60 0 1 {name=l336 lab=VDD}
+T {knee mirror, 2 unit instances in the mirror row, 2.3 uA PTAT string} 4580 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=376.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VKM}
@@ -282,13 +327,13 @@ C {devices/lab_pin.sym} 4620 1030 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 4580 1060 0 0 {name=l168 lab=VKT}
 C {devices/lab_pin.sym} 4620 1090 0 1 {name=l169 lab=KA}
 C {devices/lab_pin.sym} 4620 1060 0 1 {name=l170 lab=VSS}
-T {matched pair, PTAT side} 4730 1050 0 0 0.2 0.2 {}
+T {matched pair, own instance, PTAT side} 4730 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1260 0 0 {name=MKB L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1230 0 1 {name=l171 lab=SUM}
 C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
 C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
 C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
-T {matched pair, Vbe side, cold current} 4730 1250 0 0 0.2 0.2 {}
+T {matched pair, own instance, Vbe side, cold current} 4730 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=270.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
@@ -299,29 +344,29 @@ C {devices/lab_pin.sym} 4620 1630 0 1 {name=l178 lab=KA}
 C {devices/lab_pin.sym} 4580 1660 0 0 {name=l179 lab=NB}
 C {devices/lab_pin.sym} 4620 1690 0 1 {name=l180 lab=VSS}
 C {devices/lab_pin.sym} 4620 1660 0 1 {name=l181 lab=VSS}
-T {2 units, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
+T {2 units in one instance, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
 T {Sum and output} 5400 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SUM}
 C {devices/lab_pin.sym} 5480 60 0 0 {name=l183 lab=PC}
 C {devices/lab_pin.sym} 5520 30 0 1 {name=l184 lab=VDD}
 C {devices/lab_pin.sym} 5520 60 0 1 {name=l185 lab=VDD}
-T {1 unit, b I_C into SUM} 5630 50 0 0 0.2 0.2 {}
+T {CTAT mirror, 1 unit, own instance in the mirror row, b I_C into SUM} 5630 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 260 0 0 {name=MNA L=8 W=2 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5520 230 0 1 {name=l186 lab=SUM}
 C {devices/lab_pin.sym} 5480 260 0 0 {name=l187 lab=NB}
 C {devices/lab_pin.sym} 5520 290 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 5520 260 0 1 {name=l189 lab=VSS}
-T {11 units, a I_P out of SUM} 5630 250 0 0 0.2 0.2 {}
+T {11 units in one instance, one mismatch draw, a I_P out of SUM} 5630 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 460 0 0 {name=MPS L=8 W=16 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 490 0 1 {name=l190 lab=SUM}
 C {devices/lab_pin.sym} 5480 460 0 0 {name=l191 lab=SUM}
 C {devices/lab_pin.sym} 5520 430 0 1 {name=l192 lab=VDD}
 C {devices/lab_pin.sym} 5520 460 0 1 {name=l193 lab=VDD}
-T {L=8 for supply rejection, 5 uA} 5630 450 0 0 0.2 0.2 {}
+T {4 units in one instance, L=8 for supply rejection, 5 uA} 5630 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 660 0 0 {name=MPO L=8 W=16 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 690 0 1 {name=l194 lab=IBIAS}
 C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
 C {devices/lab_pin.sym} 5520 660 0 1 {name=l197 lab=VDD}
-T {twice MPS, 10 uA at 27 C} 5630 650 0 0 0.2 0.2 {}
+T {8 units in one instance, twice MPS, 10 uA at 27 C} 5630 650 0 0 0.2 0.2 {}
