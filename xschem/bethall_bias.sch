@@ -66,6 +66,12 @@ C {devices/lab_pin.sym} 80 1660 0 0 {name=l34 lab=ENB}
 C {devices/lab_pin.sym} 120 1690 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 120 1660 0 1 {name=l36 lab=VSS}
 T {L=1 keeps leakage low at 125 C} 230 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=MXNBF L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l203 lab=NBF}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l204 lab=ENB}
+C {devices/lab_pin.sym} 120 1890 0 1 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 120 1860 0 1 {name=l206 lab=VSS}
+T {NBF to VSS, A1 tail and sink off, so no powered state holds with EN low} 230 1850 0 0 0.2 0.2 {}
 T {Start-up} 900 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 60 0 0 {name=MSP L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l37 lab=SU}
@@ -73,12 +79,12 @@ C {devices/lab_pin.sym} 980 60 0 0 {name=l38 lab=ENB}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l40 lab=VDD}
 T {L=20, the longest bin, pulls SU up with 0.3 to 1 uA} 1130 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=8 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l41 lab=SU}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l42 lab=NBF}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l44 lab=VSS}
-T {8 units sink 2 I_NB, over 3x the worst MSP current, gate on NBF so SU falls once CF has charged} 1130 250 0 0 0.2 0.2 {}
+T {4 units mirror NB 1:1, 1.7x the worst MSP current, gate on NBF so SU falls once CF has charged} 1130 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=MSK L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 980 460 0 0 {name=l46 lab=SU}
