@@ -150,7 +150,7 @@ C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=24.3 model=res_h
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
 C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
-T {12.0 kOhm, I_P = 4.6 uA at 27 C} 2030 450 0 0 0.2 0.2 {}
+T {12.0 kOhm, I_P = 4.6 uA at 27 C, one instance} 2030 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1900 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l68 lab=VA}
 C {devices/lab_pin.sym} 1880 660 0 0 {name=l69 lab=VSS}
@@ -225,7 +225,7 @@ C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=1000 model=res_
 C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
 C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
 C {devices/lab_pin.sym} 2780 1460 0 0 {name=l112 lab=VSS}
-T {460 kOhm bias filter} 2930 1450 0 0 0.2 0.2 {}
+T {460 kOhm bias filter, one instance drawn as series segments} 2930 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
@@ -294,7 +294,7 @@ C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=520.21 model=re
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
-T {246 kOhm, trims b} 3830 1650 0 0 0.2 0.2 {}
+T {246 kOhm, trims b, one instance drawn as series segments} 3830 1650 0 0 0.2 0.2 {}
 T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPKA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKT}
@@ -311,12 +311,12 @@ C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=376.75 model=re
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VKM}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
-T {178 kOhm, trims the cold knee} 4730 250 0 0 0.2 0.2 {}
+T {178 kOhm, trims the cold knee, one instance drawn as series segments} 4730 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=467.71 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
-T {221 kOhm, trims the hot knee} 4730 450 0 0 0.2 0.2 {}
+T {221 kOhm, trims the hot knee, one instance drawn as series segments} 4730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/npn_05v5.sym} 4600 660 0 0 {name=QH model=npn_05v5_W1p00L1p00 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 630 0 1 {name=l160 lab=SUM}
 C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
@@ -327,7 +327,7 @@ C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=166.18 model=res
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
 C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
-T {79 kOhm, 108 mV at 125 C} 4730 850 0 0 0.2 0.2 {}
+T {79 kOhm, 108 mV at 125 C, one instance drawn as series segments} 4730 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1060 0 0 {name=MKA L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1030 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 4580 1060 0 0 {name=l168 lab=VKT}
@@ -344,7 +344,7 @@ C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=270.9 model=res
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
 C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
-T {128 kOhm, 74 mV at -40 C} 4730 1450 0 0 0.2 0.2 {}
+T {128 kOhm, 74 mV at -40 C, one instance drawn as series segments} 4730 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 1660 0 0 {name=MKT L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1630 0 1 {name=l178 lab=KA}
 C {devices/lab_pin.sym} 4580 1660 0 0 {name=l179 lab=NB}
