@@ -25,23 +25,32 @@ def printed(output):
 
 
 # Known answers
-# The cases are S(T) B - c(T) B^3 at 1.6 mV/mT, so the half span reads
-# +0.8% at -40 C and -1.2% at 125 C, the full span -0.4% and -0.3%, and
-# the nine-point range peaks at +2.5% at 80 C.
+# The cases are S(T) B - c(T) B^3 near 1.6 mV/mT. The full span is present at
+# -40, 27 and 125 C only. The half span reads +0.8% at -40 C and -1.2% at
+# 125 C, the full span -0.4% and -0.3%, and the 5 C range peaks at +2.5% at
+# 85 C, between the old nine points, with -2.1% at 100 C.
 
-def test_known_linear_answer():
+def test_known_answer():
     result = drift.figures(drift.read_sweep(CASES / "drift_known.txt"))
     assert result["sens_27c_mv_per_mt"] == pytest.approx(1.6, abs=1e-6)
     assert result["sens_error_pct"] == pytest.approx(1.2, abs=1e-4)
     assert result["sens_error_fullscale_pct"] == pytest.approx(0.4, abs=1e-4)
     assert result["sens_error_range_pct"] == pytest.approx(2.5, abs=1e-4)
+    assert result["sens_error_range_worst_c"] == 85
 
 
-def test_worst_end_picked_in_both_orders():
+def test_worst_picked_in_both_orders():
     known = drift.figures(drift.read_sweep(CASES / "drift_known.txt"))
     swapped = drift.figures(drift.read_sweep(CASES / "drift_swapped_ends.txt"))
     for name in ("sens_error_pct", "sens_error_fullscale_pct", "sens_error_range_pct"):
         assert swapped[name] == pytest.approx(known[name], abs=1e-4)
+    assert swapped["sens_error_range_worst_c"] == 100
+
+
+def test_range_covers_every_5c_step():
+    assert drift.RANGE_C[0] == -40 and drift.RANGE_C[-1] == 125
+    steps = [high - low for low, high in zip(drift.RANGE_C, drift.RANGE_C[1:])]
+    assert max(steps) <= 5
 
 
 def test_swapped_sign_at_one_end_reads_large():
@@ -67,12 +76,18 @@ def test_prints_figures_from_signoff_dir(tmp_path):
     assert figures["sens_error_fullscale_pct"] == pytest.approx(0.4, abs=1e-4)
 
 
-@pytest.mark.parametrize("case", ["drift_garbled.txt", "drift_no_125c.txt"])
+@pytest.mark.parametrize("case", ["drift_garbled.txt", "drift_no_125c.txt", "drift_no_85c.txt",
+                                  "drift_bias_moved.txt"])
 def test_bad_input_fails(case):
     completed = run(CASES / case)
     assert completed.returncode != 0
     assert "drift.py:" in completed.stderr
     assert completed.stdout == ""
+
+
+def test_moved_bias_state_is_named():
+    with pytest.raises(drift.BenchDataError, match="at 60 C"):
+        drift.read_sweep(CASES / "drift_bias_moved.txt")
 
 
 def test_missing_file_fails(tmp_path):

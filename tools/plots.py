@@ -24,8 +24,11 @@ def drift_figure(sweep_file, output, label):
     temperatures = sorted(sweep)
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
 
-    for fields, name in ((drift.HALF_SPAN_MT, "plus and minus 75 mT"), (drift.FULL_SPAN_MT, "plus and minus 150 mT")):
-        axes.plot(temperatures, drift.errors_pct(sweep, temperatures, fields), marker="o", label=name)
+    # The bench takes the full span at the judged temperatures only
+    judged = sorted((*drift.LOCKED_C, drift.REFERENCE_C))
+    for fields, points, name in ((drift.HALF_SPAN_MT, temperatures, "plus and minus 75 mT"),
+                                 (drift.FULL_SPAN_MT, judged, "plus and minus 150 mT")):
+        axes.plot(points, drift.errors_pct(sweep, points, fields), marker="o", label=name)
 
     for limit in (-2, 2):
         axes.axhline(limit, color="red", linewidth=0.8)

@@ -11,23 +11,27 @@ import numpy as np
 from bench_io import BenchDataError, report
 
 SWEEP_FILE = "drift_sweep.txt"
-HEADER = ["v-sweep", "celsius_col", "vdiff"]
+HEADER = ["field", "celsius", "vdiff", "vbias"]
 
 REFERENCE_C = 27.0
 LOCKED_C = (-40.0, 125.0)
-RANGE_C = (-40.0, -20.0, 0.0, 6.0, 27.0, 50.0, 80.0, 100.0, 125.0)
+RANGE_C = tuple(sorted({float(celsius) for celsius in range(-40, 126, 5)} | {REFERENCE_C}))
 HALF_SPAN_MT = (-75.0, -37.5, 0.0, 37.5, 75.0)
 FULL_SPAN_MT = (-150.0, -75.0, 0.0, 75.0, 150.0)
 MATCH_TOLERANCE = 1e-6
 
+# A wrong bias state moves IBIAS by tens of mV, the field by a few uV
+BIAS_SPREAD_V = 1e-3
+
 
 def read_sweep(path):
-    """Differential output by temperature and field, from the deck's wrdata blocks."""
+    """Differential output by temperature and field, from the deck's echoed points."""
     path = Path(path)
     if not path.is_file():
         raise BenchDataError(f"{path} is missing")
 
     sweep = {}
+    bias = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if not words:
@@ -35,15 +39,20 @@ def read_sweep(path):
         if words == HEADER:
             continue
         try:
-            field, celsius, vdiff = (float(word) for word in words)
+            field, celsius, vdiff, vbias = (float(word) for word in words)
         except ValueError:
             raise BenchDataError(f"{path} line {number} is garbled: {line.strip()!r}") from None
-        if not all(np.isfinite((field, celsius, vdiff))):
+        if not all(np.isfinite((field, celsius, vdiff, vbias))):
             raise BenchDataError(f"{path} line {number} holds a value that is not a number")
         sweep.setdefault(celsius, {})[field] = vdiff
+        bias.setdefault(celsius, []).append(vbias)
 
     if not sweep:
         raise BenchDataError(f"{path} holds no sweep")
+    for celsius, values in bias.items():
+        if max(values) - min(values) > BIAS_SPREAD_V:
+            raise BenchDataError(f"IBIAS moved by {1e3 * (max(values) - min(values)):.3g} mV "
+                                 f"between field points at {celsius:g} C, a wrong operating point")
     return sweep
 
 
@@ -73,18 +82,27 @@ def errors_pct(sweep, temperatures, fields):
     return [100 * (slope(find_curve(sweep, celsius), fields) / reference - 1) for celsius in temperatures]
 
 
+def worst_point(sweep, temperatures, fields):
+    """Temperature and size of the worst |S(T)/S(27 C) - 1|, in C and percent."""
+    errors = errors_pct(sweep, temperatures, fields)
+    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return temperatures[worst], abs(errors[worst])
+
+
 def worst_error_pct(sweep, temperatures, fields):
     """Worst |S(T)/S(27 C) - 1| over the temperatures, in percent."""
-    return max(abs(error) for error in errors_pct(sweep, temperatures, fields))
+    return worst_point(sweep, temperatures, fields)[1]
 
 
 def figures(sweep):
     reference = slope(find_curve(sweep, REFERENCE_C), HALF_SPAN_MT)
+    range_celsius, range_pct = worst_point(sweep, RANGE_C, HALF_SPAN_MT)
     return {
         "sens_27c_mv_per_mt": 1e3 * reference,
         "sens_error_pct": worst_error_pct(sweep, LOCKED_C, HALF_SPAN_MT),
         "sens_error_fullscale_pct": worst_error_pct(sweep, LOCKED_C, FULL_SPAN_MT),
-        "sens_error_range_pct": worst_error_pct(sweep, RANGE_C, HALF_SPAN_MT),
+        "sens_error_range_pct": range_pct,
+        "sens_error_range_worst_c": range_celsius,
     }
 
 
