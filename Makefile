@@ -6,10 +6,12 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/sequencer/bethall_sequencer.vvp
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS   := build/gds/bethall_bias.gds build/gds/bethall_preamp.gds
 
-.PHONY: all setup netlists sequencer signoff test plots crossings clean
+.PHONY: all setup netlists sequencer layout layout-png signoff test plots crossings clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -28,6 +30,18 @@ build/netlist/%.spice: xschem/%.sch
 $(SEQUENCER): rtl/bethall_sequencer.sv rtl/bethall_sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s bethall_sequencer_cosim $^
+
+# Magic exits 0 after a script error, so both cells are checked for
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/bethall_core.tcl
+	@mkdir -p build/gds
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bethall_core.tcl < /dev/null > build/gds/magic.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds, see build/gds/magic.log"; exit 1; }; done
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS) --output doc/figures/core_layout.png
 
 signoff: setup all
 	signoff run signoff/bethall.toml
