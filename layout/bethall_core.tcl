@@ -16,16 +16,23 @@ array set size {
     a1_w          7.5     a1_l        10
     ctat_w        4       ctat_l      4
     knee_w        4       knee_l      4
-    pair_w        25      pair_l      4     pair_half   40
-    tail_w        10      tail_l      4     tail_unit   16    tail_sinks  4
-    switch_w      10      switch_l    0.15
+    pair_w        25      pair_l      4     pair_fingers 80   pair_rows   2
+    tail_w        10      tail_l      4     tail_unit   16    tail_sinks  4   tail_rows  1
     load_l        26.1    load_segs   4
+}
+
+# Preamp input switches: name, w, l, copies, first column, {drain count gate}
+set switches_in {
+    MSP   10    0.15  1  INP  {GP 1 VDD}
+    MSH   10    0.15  1  GP   {GN 1 CAL}
+    MSN   10    0.15  1  INN  {GN 1 CAL_B}
 }
 
 # Enable switches and start-up: name, w, l, first column, {drain count gate}
 set switches_n {
     MIN   0.5   0.15  ENB  {VSS 1 EN}
     MXNB  0.42  0.5   NB   {VSS 1 ENB}
+    MXNBF 0.42  0.5   NBF  {VSS 1 ENB}
     MXVA  0.42  1     VA   {VSS 1 ENB}
     MXVB  0.42  1     VB   {VSS 1 ENB}
     MSD   0.42  0.5   SU   {VSS 1 ENB}
@@ -42,14 +49,17 @@ set switches_p {
 }
 
 # res_high_po 0.69: name, bottom net, far net, total length, segments
+# The kit's model adds a head of about 520 Ohm to every segment, so the
+# segments are long (at most 130 um) to keep each resistor within 0.85% of
+# its single schematic instance.
 set resistors {
     RP      VBQ  VB    24.3     1
-    RF      NBF  NB    1000     40
-    RC      VSS  RCT   520.21   21
-    RK1     VKM  VKT   376.75   15
-    RK2     VSS  VKM   467.71   19
-    RE      VSS  EH    166.18   7
-    RS      KA   KB    270.9    11
+    RF      NBF  NB    1000     8
+    RC      VSS  RCT   520.21   4
+    RK1     VKM  VKT   376.75   3
+    RK2     VSS  VKM   467.71   4
+    RE      VSS  EH    166.18   2
+    RS      KA   KB    270.9    3
     RLOOPA  PG   A1O   4        1
     RLOOPC  PC   PCA   1        1
 }
@@ -489,15 +499,17 @@ set y [expr {$y + 5 * 6.44 + 1.0}]
 
 # Resistors, straight segments with a dummy at each end
 set y [channel_under res $y {VSS VB VBQ NB NBF RCT VKT VKM EH KA KB PG A1O PC PCA}]
-set segment 25.0
-set x [res_row 0.69 $segment $x0 $y {{VSS VSS}} {} VSS res]
+set longest 0
+foreach {name a b length count} $resistors {
+    set longest [expr {max($longest, $length / $count)}]
+}
+set x [res_row 0.69 $longest $x0 $y {{VSS VSS}} {} VSS res]
 foreach {name a b length count} $resistors {
     lassign [chain $a $b $count] segments jumpers
     set x [res_row 0.69 [expr {$length / $count}] [expr {$x + 1.0}] $y $segments $jumpers VSS res]
 }
-set x [res_row 0.69 $segment [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
-set y [res_top 1000 $y]
-set y [res_top $segment [expr {$y - 1000}]]
+set x [res_row 0.69 $longest [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
+set y [res_top $longest $y]
 
 # NB sinks: MNB, MC5, MKT, MNA
 set y [channel_under sinks $y {VSS TA2 SUM NB KA}]
@@ -510,8 +522,7 @@ set y [mos_top nfet_01v8 $size(sink_w) $y]
 # NBF sinks: MA7, MSN, MA5
 set y [channel_under filtered $y {VSS A1O SU TA1 NBF}]
 mos_row nfet_01v8 $size(sink_w) $size(sink_l) $x0 $y [fingers VSS VSS {
-    = 1 VSS  A1O 2 NBF  SU 2 NBF  A1O 2 NBF  SU 2 NBF  TA1 2 NBF
-    SU 2 NBF  A1O 2 NBF  SU 2 NBF  = 1 VSS
+    = 1 VSS  A1O 2 NBF  SU 2 NBF  A1O 2 NBF  TA1 2 NBF  A1O 2 NBF  SU 2 NBF  = 1 VSS
 }] VSS filtered
 set y [mos_top nfet_01v8 $size(sink_w) $y]
 
@@ -528,7 +539,7 @@ set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) [expr {$x + 2}] $y [fin
 set y [mos_top nfet_01v8_lvt $size(a1_w) $y]
 
 # Enable switches and start-up, n side
-set y [channel_under switches_n $y {VSS ENB EN NB VA VB SU PG NBF}]
+set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG}]
 set x $x0
 foreach {name w l start groups} $switches_n {
     set x [mos_row nfet_01v8 $w $l $x $y [fingers $start - $groups] VSS switches_n]
@@ -588,36 +599,63 @@ write_cell bethall_bias
 new_cell bethall_preamp
 set x0 15.0
 
-# Tail mirror: sinks, diode, sinks
-set half [expr {$size(tail_sinks) / 2 * $size(tail_unit)}]
-set row [fingers VSS VSS [list = 1 VSS  TAIL $half IBIAS  IBIAS $size(tail_unit) IBIAS  TAIL $half IBIAS  = 1 VSS]]
-set y [channel_under tail 0 {VSS TAIL IBIAS}]
-mos_row nfet_01v8 $size(tail_w) $size(tail_l) $x0 $y $row VSS tail
-set y [mos_top nfet_01v8 $size(tail_w) $y]
+# Tail mirror: sinks, diode, sinks in each row, a dummy at each end
+set sinks [expr {$size(tail_sinks) / $size(tail_rows) / 2 * $size(tail_unit)}]
+set diode [expr {$size(tail_unit) / $size(tail_rows)}]
+set y [channel_under tail_0 0 {VSS TAIL IBIAS}]
+for {set r 0} {$r < $size(tail_rows)} {incr r} {
+    if {$r > 0} { set y [channel_under tail_$r $y {VSS TAIL IBIAS}] }
+    mos_row nfet_01v8 $size(tail_w) $size(tail_l) $x0 $y [fingers VSS VSS [list \
+        = 1 VSS  TAIL $sinks IBIAS  IBIAS $diode IBIAS  TAIL $sinks IBIAS  = 1 VSS]] VSS tail_$r
+    set y [mos_top nfet_01v8 $size(tail_w) $y]
+}
 
-# Input pair, cross-quad of halves
-set n $size(pair_half)
-set y [channel_under pair_a $y {TAIL OUTN OUTP GP GN VSS}]
-mos_row nfet_01v8 $size(pair_w) $size(pair_l) $x0 $y \
-    [fingers TAIL TAIL [list = 1 TAIL  OUTN $n GP  OUTP $n GN  = 1 TAIL]] VSS pair_a
-set y [mos_top nfet_01v8 $size(pair_w) $y]
-set y [channel_under pair_b $y {TAIL OUTN OUTP GP GN VSS}]
-mos_row nfet_01v8 $size(pair_w) $size(pair_l) $x0 $y \
-    [fingers TAIL TAIL [list = 1 TAIL  OUTP $n GN  OUTN $n GP  = 1 TAIL]] VSS pair_b
-set y [mos_top nfet_01v8 $size(pair_w) $y]
+# Input pair, rows alternate M1 M2 and M2 M1 about the centre
+set half [expr {$size(pair_fingers) / $size(pair_rows)}]
+for {set r 0} {$r < $size(pair_rows)} {incr r} {
+    set left  [expr {($r % 4 == 0 || $r % 4 == 3) ? {OUTN GP} : {OUTP GN}}]
+    set right [expr {($r % 4 == 0 || $r % 4 == 3) ? {OUTP GN} : {OUTN GP}}]
+    set y [channel_under pair_$r $y {TAIL OUTN OUTP GP GN VSS}]
+    mos_row nfet_01v8 $size(pair_w) $size(pair_l) $x0 $y [fingers TAIL TAIL [list \
+        = 1 TAIL  [lindex $left 0] $half [lindex $left 1] \
+        [lindex $right 0] $half [lindex $right 1]  = 1 TAIL]] VSS pair_$r
+    set y [mos_top nfet_01v8 $size(pair_w) $y]
+}
 
-# Input switches
+# Input switches, each finger a device of its own
 set y [channel_under switches $y {INP GP INN GN VDD CAL CAL_B VSS}]
-set x [mos_row nfet_01v8 $size(switch_w) $size(switch_l) $x0 $y [fingers INP - {GP 1 VDD}] VSS switches]
-set x [mos_row nfet_01v8 $size(switch_w) $size(switch_l) [expr {$x + 2}] $y [fingers GP - {GN 1 CAL}] VSS switches]
-set x [mos_row nfet_01v8 $size(switch_w) $size(switch_l) [expr {$x + 2}] $y [fingers INN - {GN 1 CAL_B}] VSS switches]
-set y [mos_top nfet_01v8 $size(switch_w) $y]
+set x $x0
+foreach {name w l copies start groups} $switches_in {
+    for {set i 0} {$i < $copies} {incr i} {
+        set x [mos_row nfet_01v8 $w $l $x $y [fingers $start - $groups] VSS switches]
+        set x [expr {$x + 2}]
+    }
+}
+set y [mos_top nfet_01v8 10 $y]
 
-# Loads, R1 and R2 interleaved with a dummy at each end
+# Loads R1 and R2 interleaved, a dummy at each end. R1 runs from VDD to
+# OUTN on the odd segments, R2 from VDD to OUTP on the even ones, and their
+# jumpers sit at two heights on the pads.
+set n $size(load_segs)
+set segments [list {VSS VSS}]
+set jumpers {}
+for {set i 0} {$i < $n} {incr i} {
+    set low  [expr {$i == 0 ? "VDD" : "-"}]
+    set high -
+    if {$i == $n - 1} {
+        if {$n % 2} { set high OUTN } else { set low OUTN }
+    }
+    lappend segments [list $low $high]
+    lappend segments [string map {OUTN OUTP} [list $low $high]]
+    if {$i < $n - 1} {
+        set end [expr {$i % 2 ? "bottom" : "top"}]
+        lappend jumpers [expr {2 * $i + 1}] [expr {2 * $i + 3}] $end 1
+        lappend jumpers [expr {2 * $i + 2}] [expr {2 * $i + 4}] $end 2
+    }
+}
+lappend segments {VSS VSS}
 set y [channel_under loads $y {VDD OUTN OUTP VSS}]
-res_row 1.41 $size(load_l) $x0 $y \
-    {{VSS VSS} {VDD -} {VDD -} {- -} {- -} {- -} {- -} {OUTN -} {OUTP -} {VSS VSS}} \
-    {1 3 top 1  2 4 top 2  5 7 top 1  6 8 top 2  3 5 bottom 1  4 6 bottom 2} VSS loads
+res_row 1.41 $size(load_l) $x0 $y $segments $jumpers VSS loads
 
 finish_routing 1.0 {VDD VSS INP INN OUTP OUTN IBIAS CAL CAL_B}
 write_cell bethall_preamp
