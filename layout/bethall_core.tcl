@@ -16,16 +16,16 @@ array set size {
     a1_w          7.5     a1_l        10
     ctat_w        4       ctat_l      4
     knee_w        4       knee_l      4
-    pair_w        25      pair_l      4     pair_fingers 80   pair_rows   2
-    tail_w        10      tail_l      4     tail_unit   16    tail_sinks  4   tail_rows  1
-    load_l        26.1    load_segs   4
+    pair_w        25      pair_l      3     pair_fingers 120  pair_rows   4
+    tail_w        10      tail_l      4     tail_unit   16    tail_sinks  8   tail_rows  2
+    load_l        26.1    load_segs   2
 }
 
 # Preamp input switches: name, w, l, copies, first column, {drain count gate}
 set switches_in {
-    MSP   10    0.15  1  INP  {GP 1 VDD}
+    MSP   10    0.15  4  INP  {GP 1 VDD}
     MSH   10    0.15  1  GP   {GN 1 CAL}
-    MSN   10    0.15  1  INN  {GN 1 CAL_B}
+    MSN   10    0.15  4  INN  {GN 1 CAL_B}
 }
 
 # Enable switches and start-up: name, w, l, first column, {drain count gate}
@@ -42,7 +42,6 @@ set switches_n {
 set switches_p {
     MIP   1     0.15  ENB  {VDD 1 EN}
     MXPG  0.42  0.5   PG   {VDD 1 EN}
-    MXPC  0.42  0.5   PC   {VDD 1 EN}
     MXX1  0.42  0.5   X1   {VDD 1 EN}
     MXS   0.42  0.5   SUM  {VDD 1 EN}
     MSP   0.42  20    SU   {VDD 1 ENB}
@@ -53,22 +52,26 @@ set switches_p {
 # segments are long (at most 130 um) to keep each resistor within 0.85% of
 # its single schematic instance.
 set resistors {
+    RC      VSS  RCT   520.21   5
     RP      VBQ  VB    24.3     1
     RF      NBF  NB    1000     8
-    RC      VSS  RCT   520.21   4
     RK1     VKM  VKT   376.75   3
     RK2     VSS  VKM   467.71   4
     RE      VSS  EH    166.18   2
     RS      KA   KB    270.9    3
-    RLOOPA  PG   A1O   4        1
+}
+
+# Loop-break resistors, drawn beside the CTAT pair
+set breaks {
     RLOOPC  PC   PCA   1        1
+    RLOOPA  PG   A1O   4        1
 }
 
 # MIM units: name, top plate, bottom plate, side, units
 set capacitors {
-    CF  NBF  VSS  22.4   4
-    CA  A1O  X1   28.25  2
     CC  PCA  RCT  10     1
+    CA  A1O  X1   28.25  2
+    CF  NBF  VSS  22.4   4
 }
 
 # ----------------------------------------------------------------------------
@@ -78,6 +81,12 @@ set capacitors {
 # Coordinates in um on the 5 nm grid
 proc grid {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Places and tracks on a 10 nm grid. Magic wrote no via2 cut into some
+# minimum-size via2 areas off that grid, so via areas are also drawn larger.
+proc on_grid {value} {
+    return [expr {round($value * 100.0) / 100.0}]
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -94,8 +103,8 @@ proc square {layer x y side} {
 proc via {name x y} {
     switch $name {
         via1 { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
-        via2 { square metal2 $x $y 0.38; square metal3 $x $y 0.38; square via2 $x $y 0.28 }
-        via3 { square metal3 $x $y 0.5; square metal4 $x $y 0.38; square via3 $x $y 0.32 }
+        via2 { square metal2 $x $y 0.4; square metal3 $x $y 0.4; square via2 $x $y 0.32 }
+        via3 { square metal3 $x $y 0.5; square metal4 $x $y 0.44; square via3 $x $y 0.36 }
     }
 }
 
@@ -261,8 +270,8 @@ proc mos_row {device w l x y row bulk channel} {
     set nf [llength $gates]
     set pitch [expr {$l + 0.29}]
     set width [expr {$nf * $pitch + 1.31}]
-    set xc [expr {$x + $width / 2.0}]
-    set yc [expr {$y + $w / 2.0 + $ring}]
+    set xc [on_grid [expr {$x + $width / 2.0}]]
+    set yc [on_grid [expr {$y + $w / 2.0 + $ring}]]
 
     set params [dict merge [sky130::sky130_fd_pr__${device}_defaults] \
         [list w $w l $l nf $nf botc 0 topc 1 viagl 100]]
@@ -300,6 +309,13 @@ proc mos_row {device w l x y row bulk channel} {
     return [expr {$x + $width}]
 }
 
+# A dummy finger of its own on the rail, beside a row whose end column is a
+# signal net, so the dummy does not load that net
+proc lone_dummy {device w l x y rail bulk channel} {
+    set right [mos_row $device $w $l $x $y [fingers $rail $rail [list = 1 $rail]] $bulk $channel]
+    return [expr {$right + 2.0}]
+}
+
 # ----------------------------------------------------------------------------
 # Resistor rows
 # ----------------------------------------------------------------------------
@@ -307,7 +323,8 @@ proc mos_row {device w l x y row bulk channel} {
 # list {net_bottom net_top}: "-" leaves an end to a jumper, "VSS VSS" is a
 # shorted dummy. Jumpers join ends on metal2 at one of two heights.
 
-# Segments and jumpers of one resistor from net a to net b in n segments
+# Segments and jumpers of one resistor from net a (bottom end) to net b in
+# n segments, so b is at the top end for an odd n
 proc chain {a b n} {
     if {$n == 1} { return [list [list [list $a $b]] {}] }
     set segments [list [list $a -]]
@@ -320,12 +337,13 @@ proc chain {a b n} {
     return [list $segments $jumpers]
 }
 
-proc res_row {w l x y segments jumpers bulk channel} {
+proc res_row {w l x y segments jumpers bulk channel {above ""}} {
+    global channel_nets
     set nx [llength $segments]
     set pitch [expr {$w + 0.48}]
     set width [expr {$nx * $pitch + 0.82}]
-    set xc [expr {$x + $width / 2.0}]
-    set yc [expr {$y + $l / 2.0 + 2.73}]
+    set xc [on_grid [expr {$x + $width / 2.0}]]
+    set yc [on_grid [expr {$y + $l / 2.0 + 2.73}]]
     set variant [string map {. p} [format %.2f $w]]
     set device sky130_fd_pr__res_high_po_$variant
 
@@ -343,7 +361,11 @@ proc res_row {w l x y segments jumpers bulk channel} {
             rect metal1 [expr {$xs - 0.115}] $low [expr {$xs + 0.115}] $high
         } elseif {$net_high ne "-"} {
             stack $xs $high
-            drop metal3 $net_high $xs $high $channel
+            if {$above ne "" && [lsearch -exact $channel_nets($above) $net_high] >= 0} {
+                drop metal3 $net_high $xs $high $above
+            } else {
+                drop metal3 $net_high $xs $high $channel
+            }
         }
         if {$net_low ne "-"} {
             drop metal1 $net_low $xs $low $channel
@@ -422,8 +444,8 @@ proc npn {x y collector base emitter channel} {
 # MIM units in a row, top plate on metal4 and bottom plate on metal3
 proc cap_row {w l x y count top bottom channel} {
     for {set i 0} {$i < $count} {incr i} {
-        set xc [expr {$x + $w / 2.0 + 0.93}]
-        set yc [expr {$y + $l / 2.0 + 0.2}]
+        set xc [on_grid [expr {$x + $w / 2.0 + 0.93}]]
+        set yc [on_grid [expr {$y + $l / 2.0 + 0.2}]]
         generate sky130_fd_pr__cap_mim_m3_1 \
             [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]] $xc $yc
         drop metal4 $top [expr {$xc - 0.73}] [expr {$yc - $l / 2.0 + 0.5}] $channel
@@ -440,7 +462,7 @@ proc cap_row {w l x y count top bottom channel} {
 # Channel from y = bottom up, returns the baseline of the row above it
 proc channel_under {name bottom nets} {
     global track_pitch
-    set top [expr {$bottom + 0.4 + [llength $nets] * $track_pitch}]
+    set top [on_grid [expr {$bottom + 0.4 + [llength $nets] * $track_pitch}]]
     channel $name $top $nets
     return [expr {$top + 0.4}]
 }
@@ -497,19 +519,79 @@ set x [pnp_array $x0 $y {
 npn [expr {$x + 8.0}] [expr {$y + 6.0}] SUM VKM EH bjt
 set y [expr {$y + 5 * 6.44 + 1.0}]
 
-# Resistors, straight segments with a dummy at each end
-set y [channel_under res $y {VSS VB VBQ NB NBF RCT VKT VKM EH KA KB PG A1O PC PCA}]
+# Resistors, straight segments with a dummy at each end. Top ends whose net
+# is used above rise into the channel above the row, so RCT stays short.
+set y [channel_under res $y {VSS VBQ NB NBF VKM EH KA}]
 set longest 0
 foreach {name a b length count} $resistors {
     set longest [expr {max($longest, $length / $count)}]
 }
+set above [channel_under pairs [res_top $longest $y] \
+    {PCD VSS PCA PC RCT PG A1O TA2 VDD KA VKT SUM KB VA VB TA1 X1 X1D}]
 set x [res_row 0.69 $longest $x0 $y {{VSS VSS}} {} VSS res]
 foreach {name a b length count} $resistors {
     lassign [chain $a $b $count] segments jumpers
-    set x [res_row 0.69 [expr {$length / $count}] [expr {$x + 1.0}] $y $segments $jumpers VSS res]
+    set x [res_row 0.69 [expr {$length / $count}] [expr {$x + 1.0}] $y $segments $jumpers VSS res pairs]
 }
 set x [res_row 0.69 $longest [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
-set y [res_top $longest $y]
+set y $above
+
+# CTAT pair with its Miller capacitor and loop breaks, knee pair, A1 pair
+# ABBA. The CTAT loop's nets are kept short, next to the resistors and at the
+# left of each row, because their wiring capacitance at RCT sets the second
+# pole of that loop.
+set high $y
+set x [lone_dummy nfet_01v8_lvt $size(ctat_w) $size(ctat_l) $x0 $y VSS VSS pairs]
+set x [mos_row nfet_01v8_lvt $size(ctat_w) $size(ctat_l) $x $y [fingers PCD TA2 {
+    PCD 1 RCT  PCA 1 VA
+}] VSS pairs]
+set x [lone_dummy nfet_01v8_lvt $size(ctat_w) $size(ctat_l) [expr {$x + 2}] $y VSS VSS pairs]
+foreach {name top bottom side count} $capacitors {
+    if {$name eq "CC"} {
+        set x [cap_row $side $side [expr {$x + 3}] [expr {$y + 1.5}] $count $top $bottom pairs]
+        set high [expr {max($high, [cap_top $side [expr {$y + 1.5}]])}]
+    }
+}
+foreach {name a b length count} $breaks {
+    lassign [chain $a $b $count] segments jumpers
+    set x [res_row 0.69 [expr {$length / $count}] $x $y $segments $jumpers VSS pairs]
+    set high [expr {max($high, [res_top [expr {$length / $count}] $y])}]
+    set x [expr {$x + 1.0}]
+}
+set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) $x $y [fingers VDD KA {KA 1 VKT}] VSS pairs]
+set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) [expr {$x + 2}] $y [fingers SUM KB {KB 1 VA}] VSS pairs]
+set x [mos_row nfet_01v8_lvt $size(a1_w) $size(a1_l) [expr {$x + 2}] $y [fingers TA1 TA1 {
+    = 1 TA1  X1 2 VB  X1D 2 VA  X1D 2 VA  X1 2 VB  = 1 TA1
+}] VSS pairs]
+set y [expr {max($high, [mos_top nfet_01v8_lvt $size(a1_w) $y])}]
+
+# CTAT switch, CTAT loads, CTAT and PTAT mirrors, A1 loads, A1 output stage
+set y [channel_under mirrors $y {PC PCD VDD PCA RCT SUM EN PG VA VB NB VKT X1D X1 A1O}]
+set x [mos_row pfet_01v8 0.42 0.5 $x0 $y [fingers PC - {VDD 1 EN}] VDD mirrors]
+set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
+set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) $x $y [fingers PCD VDD {
+    PCD 1 PCD  PCA 1 PCD
+}] VDD mirrors]
+set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
+set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers SUM VDD {
+    SUM 1 PC  RCT 2 PC  VA 2 PG  VB 2 PG  NB 2 PG  VKT 2 PG  VB 2 PG  VA 2 PG  = 1 VDD
+}] VDD mirrors]
+set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
+set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) $x $y [fingers X1D VDD {
+    X1D 1 X1D  X1 1 X1D
+}] VDD mirrors]
+set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
+set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers VDD VDD {
+    = 1 VDD  A1O 6 X1  = 1 VDD
+}] VDD mirrors]
+set y [mos_top pfet_01v8_lvt $size(mirror_w) $y]
+
+# Output mirror MPS, MPO
+set y [channel_under output $y {VDD SUM IBIAS}]
+mos_row pfet_01v8_lvt $size(output_w) $size(output_l) $x0 $y [fingers VDD VDD {
+    = 1 VDD  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  = 1 VDD
+}] VDD output
+set y [mos_top pfet_01v8_lvt $size(output_w) $y]
 
 # NB sinks: MNB, MC5, MKT, MNA
 set y [channel_under sinks $y {VSS TA2 SUM NB KA}]
@@ -526,18 +608,6 @@ mos_row nfet_01v8 $size(sink_w) $size(sink_l) $x0 $y [fingers VSS VSS {
 }] VSS filtered
 set y [mos_top nfet_01v8 $size(sink_w) $y]
 
-# A1 pair ABBA, CTAT pair, knee pair
-set y [channel_under pairs $y {VSS TA1 X1 X1D VB VA TA2 PCD PCA RCT VDD KA VKT SUM KB}]
-set x [mos_row nfet_01v8_lvt $size(a1_w) $size(a1_l) $x0 $y [fingers TA1 TA1 {
-    = 1 TA1  X1 2 VB  X1D 2 VA  X1D 2 VA  X1 2 VB  = 1 TA1
-}] VSS pairs]
-set x [mos_row nfet_01v8_lvt $size(ctat_w) $size(ctat_l) [expr {$x + 2}] $y [fingers PCD TA2 {
-    = 1 PCD  PCD 1 RCT  PCA 1 VA  = 1 PCA
-}] VSS pairs]
-set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) [expr {$x + 2}] $y [fingers VDD KA {KA 1 VKT}] VSS pairs]
-set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) [expr {$x + 2}] $y [fingers SUM KB {KB 1 VA}] VSS pairs]
-set y [mos_top nfet_01v8_lvt $size(a1_w) $y]
-
 # Enable switches and start-up, n side
 set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG}]
 set x $x0
@@ -548,7 +618,7 @@ foreach {name w l start groups} $switches_n {
 set y [mos_top nfet_01v8 1 $y]
 
 # Enable switches and start-up, p side
-set y [channel_under switches_p $y {VDD ENB EN PG PC X1 SUM SU}]
+set y [channel_under switches_p $y {VDD ENB EN PG X1 SUM SU}]
 set x $x0
 foreach {name w l start groups} $switches_p {
     set x [mos_row pfet_01v8 $w $l $x $y [fingers $start - $groups] VDD switches_p]
@@ -556,37 +626,13 @@ foreach {name w l start groups} $switches_p {
 }
 set y [mos_top pfet_01v8 1 $y]
 
-# PTAT and CTAT mirrors, A1 loads, CTAT loads
-set y [channel_under mirrors $y {VDD VA VB NB VKT RCT SUM PG PC X1D X1 A1O PCD PCA}]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) $x0 $y [fingers VDD VDD {
-    = 1 VDD  VA 2 PG  VB 2 PG  NB 2 PG  VKT 2 PG  VB 2 PG  VA 2 PG
-    RCT 2 PC  SUM 1 PC  = 1 SUM
-}] VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers X1D VDD {
-    = 1 X1D  X1D 1 X1D  X1 1 X1D  = 1 X1
-}] VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers VDD VDD {
-    = 1 VDD  A1O 6 X1  = 1 VDD
-}] VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers PCD VDD {
-    = 1 PCD  PCD 1 PCD  PCA 1 PCD  = 1 PCA
-}] VDD mirrors]
-set y [mos_top pfet_01v8_lvt $size(mirror_w) $y]
-
-# Output mirror MPS, MPO
-set y [channel_under output $y {VDD SUM IBIAS}]
-mos_row pfet_01v8_lvt $size(output_w) $size(output_l) $x0 $y [fingers VDD VDD {
-    = 1 VDD  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  = 1 VDD
-}] VDD output
-set y [mos_top pfet_01v8_lvt $size(output_w) $y]
-
-# MIM capacitors, kept 1.5 um clear of the channel's metal3 (capm.11)
-set y [expr {[channel_under caps $y {NBF VSS A1O X1 PCA RCT}] + 1.5}]
+# Filter and A1 Miller capacitors, kept 1.5 um clear of the channel's metal3 (capm.11)
+set y [expr {[channel_under caps $y {VSS A1O X1 NBF}] + 1.5}]
 set x $x0
-set high $y
 foreach {name top bottom side count} $capacitors {
-    set x [cap_row $side $side $x $y $count $top $bottom caps]
-    set high [expr {max($high, [cap_top $side $y])}]
+    if {$name ne "CC"} {
+        set x [cap_row $side $side $x $y $count $top $bottom caps]
+    }
 }
 
 finish_routing 1.0 {VDD VSS EN IBIAS}
