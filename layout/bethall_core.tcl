@@ -49,7 +49,7 @@ set switches_p {
 
 # res_high_po 0.69: name, bottom net, far net, total length, segments
 # The kit's model adds a head of about 520 Ohm to every segment, so the
-# segments are long (at most 130 um) to keep each resistor within 0.85% of
+# segments are long (at most 130 um) to keep each resistor within 0.9% of
 # its single schematic instance.
 set resistors {
     RC      VSS  RCT   520.21   5
@@ -149,11 +149,6 @@ proc track_y {channel net} {
     return [expr {$channel_top($channel) - 0.6 - $index * $track_pitch}]
 }
 
-proc channel_bottom {channel} {
-    global channel_top channel_nets track_pitch
-    return [expr {$channel_top($channel) - 1.2 - [llength $channel_nets($channel)] * $track_pitch}]
-}
-
 proc reach {channel net x} {
     global reach_min reach_max
     set key $channel,$net
@@ -188,7 +183,8 @@ proc stack {x y} {
     via via2 $x $y
 }
 
-proc finish_routing {spine_x0 ports} {
+# Tracks, spines and port labels, with the spines left of x = limit
+proc finish_routing {spine_x0 limit ports} {
     global reach_min reach_max channel_nets spine_pitch
     set nets {}
     foreach key [array names reach_min] {
@@ -215,6 +211,7 @@ proc finish_routing {spine_x0 ports} {
             rect metal2 [expr {$left - 0.19}] [expr {$y - 0.19}] [expr {$reach_max($key) + 0.19}] [expr {$y + 0.19}]
         }
         if {$spined} {
+            if {$x > $limit} { error "spine of $net at x = $x runs into the rows" }
             set high [expr {max($high, $low + 1.0)}]
             rect metal3 [expr {$x - 0.19}] [expr {$low - 0.19}] [expr {$x + 0.19}] [expr {$high + 0.19}]
             incr index
@@ -226,7 +223,6 @@ proc finish_routing {spine_x0 ports} {
             port make
         }
     }
-    return [expr {$spine_x0 + $index * $spine_pitch}]
 }
 
 # ----------------------------------------------------------------------------
@@ -395,6 +391,8 @@ proc res_row {w l x y segments jumpers bulk channel {above ""}} {
 # pnp array at the kit's 6.44 um pitch, where the collector rings abut.
 # units is a list of rows from the bottom, each a list of emitter nets, and
 # VSS marks a dummy with emitter, base and collector tied in local interconnect.
+# The three active rows drop their emitters 1 um apart, so each drop passes
+# the units below it clear of their own via stacks.
 proc pnp_array {x y units channel} {
     set pitch 6.44
     set cell ""
@@ -635,7 +633,7 @@ foreach {name top bottom side count} $capacitors {
     }
 }
 
-finish_routing 1.0 {VDD VSS EN IBIAS}
+finish_routing 1.0 [expr {$x0 - 1.5}] {VDD VSS EN IBIAS}
 write_cell bethall_bias
 
 # ----------------------------------------------------------------------------
@@ -703,7 +701,7 @@ lappend segments {VSS VSS}
 set y [channel_under loads $y {VDD OUTN OUTP VSS}]
 res_row 1.41 $size(load_l) $x0 $y $segments $jumpers VSS loads
 
-finish_routing 1.0 {VDD VSS INP INN OUTP OUTN IBIAS CAL CAL_B}
+finish_routing 1.0 [expr {$x0 - 1.5}] {VDD VSS INP INN OUTP OUTN IBIAS CAL CAL_B}
 write_cell bethall_preamp
 
 quit -noprompt

@@ -18,3 +18,7 @@ placed at twice its coordinates once the kit's pnp cell had been read.
 The cell being drawn is also held in the script and not taken from
 "cellname list self", which named the wrong cell after the first cell was
 written and merged the bias generator into the preamp.
+
+Magic wrote no via2 cut into some via2 areas of the minimum 0.28 um that lay
+off the 10 nm grid, which left tracks of the switch rows open. Places and
+tracks are now rounded to 10 nm and via2 areas are 0.32 um.
