@@ -584,13 +584,6 @@ set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y 
 }] VDD mirrors]
 set y [mos_top pfet_01v8_lvt $size(mirror_w) $y]
 
-# Output mirror MPS, MPO
-set y [channel_under output $y {VDD SUM IBIAS}]
-mos_row pfet_01v8_lvt $size(output_w) $size(output_l) $x0 $y [fingers VDD VDD {
-    = 1 VDD  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  = 1 VDD
-}] VDD output
-set y [mos_top pfet_01v8_lvt $size(output_w) $y]
-
 # NB sinks: MNB, MC5, MKT, MNA
 set y [channel_under sinks $y {VSS TA2 SUM NB KA}]
 mos_row nfet_01v8 $size(sink_w) $size(sink_l) $x0 $y [fingers TA2 VSS {
@@ -605,6 +598,13 @@ mos_row nfet_01v8 $size(sink_w) $size(sink_l) $x0 $y [fingers VSS VSS {
     = 1 VSS  A1O 2 NBF  SU 2 NBF  A1O 2 NBF  TA1 2 NBF  A1O 2 NBF  SU 2 NBF  = 1 VSS
 }] VSS filtered
 set y [mos_top nfet_01v8 $size(sink_w) $y]
+
+# Output mirror MPS, MPO
+set y [channel_under output $y {VDD SUM IBIAS}]
+mos_row pfet_01v8_lvt $size(output_w) $size(output_l) $x0 $y [fingers VDD VDD {
+    = 1 VDD  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  = 1 VDD
+}] VDD output
+set y [mos_top pfet_01v8_lvt $size(output_w) $y]
 
 # Enable switches and start-up, n side
 set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG}]
