@@ -31,20 +31,24 @@ def printed(output):
 # 85 C, between the old nine points, with -2.1% at 100 C.
 
 def test_known_answer():
-    result = drift.figures(drift.read_sweep(CASES / "drift_known.txt"))
+    sweep = drift.read_sweep(CASES / "drift_known.txt")
+    result = drift.figures(sweep)
     assert result["sens_27c_mv_per_mt"] == pytest.approx(1.6, abs=1e-6)
     assert result["sens_error_pct"] == pytest.approx(1.2, abs=1e-4)
     assert result["sens_error_fullscale_pct"] == pytest.approx(0.4, abs=1e-4)
-    assert result["sens_error_range_pct"] == pytest.approx(2.5, abs=1e-4)
-    assert result["sens_error_range_worst_c"] == 85
+    ranged = drift.range_figures(sweep)
+    assert ranged["sens_error_range_pct"] == pytest.approx(2.5, abs=1e-4)
+    assert ranged["sens_error_range_worst_c"] == 85
 
 
 def test_worst_picked_in_both_orders():
-    known = drift.figures(drift.read_sweep(CASES / "drift_known.txt"))
-    swapped = drift.figures(drift.read_sweep(CASES / "drift_swapped_ends.txt"))
-    for name in ("sens_error_pct", "sens_error_fullscale_pct", "sens_error_range_pct"):
-        assert swapped[name] == pytest.approx(known[name], abs=1e-4)
-    assert swapped["sens_error_range_worst_c"] == 100
+    known = drift.read_sweep(CASES / "drift_known.txt")
+    swapped = drift.read_sweep(CASES / "drift_swapped_ends.txt")
+    for name in ("sens_error_pct", "sens_error_fullscale_pct"):
+        assert drift.figures(swapped)[name] == pytest.approx(drift.figures(known)[name], abs=1e-4)
+    assert drift.range_figures(swapped)["sens_error_range_pct"] == pytest.approx(
+        drift.range_figures(known)["sens_error_range_pct"], abs=1e-4)
+    assert drift.range_figures(swapped)["sens_error_range_worst_c"] == 100
 
 
 def test_range_covers_every_5c_step():
@@ -74,12 +78,21 @@ def test_prints_figures_from_signoff_dir(tmp_path):
     figures = printed(completed.stdout)
     assert figures["sens_error_pct"] == pytest.approx(1.2, abs=1e-4)
     assert figures["sens_error_fullscale_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert "sens_error_range_pct" not in figures
 
 
-@pytest.mark.parametrize("case", ["drift_garbled.txt", "drift_no_125c.txt", "drift_no_85c.txt",
-                                  "drift_bias_moved.txt"])
-def test_bad_input_fails(case):
-    completed = run(CASES / case)
+def test_range_option_prints_range_figures():
+    completed = run("--range", CASES / "drift_known.txt")
+    assert completed.returncode == 0, completed.stderr
+    figures = printed(completed.stdout)
+    assert figures["sens_error_range_pct"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["sens_error_range_worst_c"] == 85
+
+
+@pytest.mark.parametrize("arguments", [["drift_garbled.txt"], ["drift_no_125c.txt"],
+                                       ["--range", "drift_no_85c.txt"], ["drift_bias_moved.txt"]])
+def test_bad_input_fails(arguments):
+    completed = run(*arguments[:-1], CASES / arguments[-1])
     assert completed.returncode != 0
     assert "drift.py:" in completed.stderr
     assert completed.stdout == ""

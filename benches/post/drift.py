@@ -95,18 +95,31 @@ def worst_error_pct(sweep, temperatures, fields):
 
 
 def figures(sweep):
+    """Figures of the drift bench: the judged ends over both spans."""
     reference = slope(find_curve(sweep, REFERENCE_C), HALF_SPAN_MT)
-    range_celsius, range_pct = worst_point(sweep, RANGE_C, HALF_SPAN_MT)
     return {
         "sens_27c_mv_per_mt": 1e3 * reference,
         "sens_error_pct": worst_error_pct(sweep, LOCKED_C, HALF_SPAN_MT),
         "sens_error_fullscale_pct": worst_error_pct(sweep, LOCKED_C, FULL_SPAN_MT),
+    }
+
+
+def range_figures(sweep):
+    """Figures of the drift_range bench: the worst 5 C step over the half span."""
+    reference = slope(find_curve(sweep, REFERENCE_C), HALF_SPAN_MT)
+    range_celsius, range_pct = worst_point(sweep, RANGE_C, HALF_SPAN_MT)
+    return {
+        "sens_27c_mv_per_mt": 1e3 * reference,
         "sens_error_range_pct": range_pct,
         "sens_error_range_worst_c": range_celsius,
     }
 
 
 def main(argv):
+    compute = figures
+    if len(argv) > 1 and argv[1] == "--range":
+        compute = range_figures
+        argv = argv[:1] + argv[2:]
     if len(argv) > 1:
         path = Path(argv[1])
     elif os.environ.get("SIGNOFF_DIR"):
@@ -115,7 +128,7 @@ def main(argv):
         print("drift.py: no sweep file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    return report("drift.py", lambda: figures(read_sweep(path)))
+    return report("drift.py", lambda: compute(read_sweep(path)))
 
 
 if __name__ == "__main__":
