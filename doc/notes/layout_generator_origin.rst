@@ -21,4 +21,6 @@ written and merged the bias generator into the preamp.
 
 Magic wrote no via2 cut into some via2 areas of the minimum 0.28 um that lay
 off the 10 nm grid, which left tracks of the switch rows open. Places and
-tracks are now rounded to 10 nm and via2 areas are 0.32 um.
+tracks are now rounded to 10 nm and via2 areas are 0.32 um. The rounding
+helper is named on_grid, because a Tcl procedure named snap replaced Magic's
+own command, which the generators call, and stopped the script.
