@@ -7,6 +7,6 @@ does not exist, because Magic numbers the fingers itself, and ngspice
 stopped at the inversion-coefficient lines after the temperature sweeps had
 run. signoff voided the run, so drift gave no figure on the extracted core.
 
-The drift bench now reads the inversion level from a replica unit of the
-pair in the bench, fed from the preamp's supply current, and runs on the
-extracted core.
+A replica unit of the pair in the bench, fed from the preamp's supply
+current, gives the inversion level without a probe inside the preamp. The
+drift bench with that replica ran on the extracted core.
