@@ -50,9 +50,15 @@ xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up u
 .control
 set num_threads=1
 
+* The band integrals are taken from the input-referred spectrum by the
+* trapezoid rule. ngspice's own total read NaN at ss, 1.62 V, -40 C while
+* every point of the spectrum was finite.
+
 * Preamp alone, plate arms silent
 noise v(outp,outn) vsignal lin 5000 10 50k
-let preamp_uv = 1e6*inoise_total
+setplot noise1
+let band = integ(inoise_spectrum*inoise_spectrum)
+let preamp_uv = 1e6*sqrt(band[length(band)-1])
 echo "vn_uvrms = $&preamp_uv"
 set quiet_uv = "$&preamp_uv"
 
@@ -61,7 +67,9 @@ set quiet_uv = "$&preamp_uv"
 alterparam plate_quiet=0
 reset
 noise v(outp,outn) vsignal lin 5000 10 50k
-let total_uv = 1e6*inoise_total
+setplot noise3
+let band = integ(inoise_spectrum*inoise_spectrum)
+let total_uv = 1e6*sqrt(band[length(band)-1])
 let plate_uv = sqrt(total_uv^2 - $quiet_uv^2)
 echo "plate_vn_uvrms = $&plate_uv"
 echo "total_vn_uvrms = $&total_uv"

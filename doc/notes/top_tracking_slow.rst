@@ -11,5 +11,7 @@ The plan counted R_L and the DAC. The sized preamp has loads of 25.2 kOhm
 (28 kOhm at high resistance) and a pair of 2 x 1000 um at L = 4 um, whose
 drains add about 1.5 pF to the 5.75 pF of the DAC. Tracking therefore gets
 about 5.4 time constants in its 1.25 us, against the 7.6 that 11 bits need.
-The function rows are met, and the fix (a cascode on the pair or a smaller
-pair) stands open in signoff/pending.
+The loads, the pair and the input switches were resized for the settle
+bench, which now holds the tracking error at every corner. The drain
+capacitance turned out to be the smaller part of the delay, see
+preamp_tracking_gate_delay.rst.
