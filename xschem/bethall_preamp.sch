@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 180 -270 0 1 {name=l1 lab=INP}
 C {devices/lab_pin.sym} 140 -240 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 180 -210 0 1 {name=l3 lab=GP}
 C {devices/lab_pin.sym} 180 -240 0 1 {name=l4 lab=VSS}
-T {W=40 L=0.15 always on, matches MSN's resistance and noise} 230 -260 0 0 0.2 0.2 {}
+T {W=40 L=0.15 always on, matches MSN (separate instance)} 230 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -100 0 0 {name=MSN L=0.15 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -130 0 1 {name=l5 lab=INN}
 C {devices/lab_pin.sym} 140 -100 0 0 {name=l6 lab=CAL_B}
@@ -50,7 +50,7 @@ C {sky130_fd_pr/res_high_po.sym} 1020 -560 0 0 {name=R2A W=1.41 L=26.4 model=res
 C {devices/lab_pin.sym} 1020 -590 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l20 lab=RS2A}
 C {devices/lab_pin.sym} 1000 -560 0 0 {name=l21 lab=VSS}
-T {same segment as R1A, keeps the load TC} 1050 -570 0 0 0.2 0.2 {}
+T {same segment as R1A, every segment a separate instance} 1050 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -450 0 0 {name=R2B W=1.41 L=26.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -480 0 1 {name=l22 lab=RS2A}
 C {devices/lab_pin.sym} 1020 -420 0 1 {name=l23 lab=OUTP}
@@ -66,6 +66,7 @@ C {devices/lab_pin.sym} 740 -130 0 1 {name=l27 lab=TAIL}
 C {devices/lab_pin.sym} 740 -160 0 1 {name=l28 lab=VSS}
 T {2 x 750/3: a side is 3000/3, W/L twice the first cut for twice} 790 -180 0 0 0.2 0.2 {}
 T {the current. L=3, not 4, so the plate charges 9000 um2 of gate a side} 790 -160 0 0 0.2 0.2 {}
+T {half of M1, separate instance} 790 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -40 0 0 {name=M1B L=3 W=750 nf=15 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -70 0 1 {name=l29 lab=OUTN}
 C {devices/lab_pin.sym} 700 -40 0 0 {name=l30 lab=GP}
@@ -93,53 +94,53 @@ C {devices/lab_pin.sym} 740 200 0 1 {name=l41 lab=IBIAS}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l42 lab=IBIAS}
 C {devices/lab_pin.sym} 740 260 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l44 lab=VSS}
-T {W=160 L=4 moderate inversion, saturates near 0.15 V} 790 210 0 0 0.2 0.2 {}
+T {W=160 L=4 moderate inversion, saturates near 0.15 V, separate instance} 790 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 230 0 0 {name=MTAIL1 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l46 lab=IBIAS}
 C {devices/lab_pin.sym} 1040 260 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l48 lab=VSS}
-T {unit as MREF, 1 of 8} 1090 210 0 0 0.2 0.2 {}
+T {unit as MREF, 1 of 8, separate instance} 1090 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 230 0 0 {name=MTAIL2 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 200 0 1 {name=l49 lab=TAIL}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l50 lab=IBIAS}
 C {devices/lab_pin.sym} 1340 260 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1340 230 0 1 {name=l52 lab=VSS}
-T {unit 2 of 8} 1390 210 0 0 0.2 0.2 {}
+T {unit 2 of 8, separate instance} 1390 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 230 0 0 {name=MTAIL3 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 200 0 1 {name=l53 lab=TAIL}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l54 lab=IBIAS}
 C {devices/lab_pin.sym} 1640 260 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1640 230 0 1 {name=l56 lab=VSS}
-T {unit 3 of 8} 1690 210 0 0 0.2 0.2 {}
+T {unit 3 of 8, separate instance} 1690 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 230 0 0 {name=MTAIL4 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 200 0 1 {name=l57 lab=TAIL}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l58 lab=IBIAS}
 C {devices/lab_pin.sym} 1940 260 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l60 lab=VSS}
-T {unit 4 of 8} 1990 210 0 0 0.2 0.2 {}
+T {unit 4 of 8, separate instance} 1990 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 370 0 0 {name=MTAIL5 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 340 0 1 {name=l61 lab=TAIL}
 C {devices/lab_pin.sym} 1000 370 0 0 {name=l62 lab=IBIAS}
 C {devices/lab_pin.sym} 1040 400 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l64 lab=VSS}
-T {unit 5 of 8} 1090 350 0 0 0.2 0.2 {}
+T {unit 5 of 8, separate instance} 1090 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 370 0 0 {name=MTAIL6 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 340 0 1 {name=l65 lab=TAIL}
 C {devices/lab_pin.sym} 1300 370 0 0 {name=l66 lab=IBIAS}
 C {devices/lab_pin.sym} 1340 400 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1340 370 0 1 {name=l68 lab=VSS}
-T {unit 6 of 8} 1390 350 0 0 0.2 0.2 {}
+T {unit 6 of 8, separate instance} 1390 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 370 0 0 {name=MTAIL7 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 340 0 1 {name=l69 lab=TAIL}
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l70 lab=IBIAS}
 C {devices/lab_pin.sym} 1640 400 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1640 370 0 1 {name=l72 lab=VSS}
-T {unit 7 of 8} 1690 350 0 0 0.2 0.2 {}
+T {unit 7 of 8, separate instance} 1690 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 370 0 0 {name=MTAIL8 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 340 0 1 {name=l73 lab=TAIL}
 C {devices/lab_pin.sym} 1900 370 0 0 {name=l74 lab=IBIAS}
 C {devices/lab_pin.sym} 1940 400 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1940 370 0 1 {name=l76 lab=VSS}
-T {unit 8 of 8} 1990 350 0 0 0.2 0.2 {}
+T {unit 8 of 8, separate instance} 1990 350 0 0 0.2 0.2 {}
 T {MTAIL1 to MTAIL8 mirror IBIAS 1:8 into the tail} 1020 480 0 0 0.2 0.2 {}
