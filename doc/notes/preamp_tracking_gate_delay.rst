@@ -15,10 +15,15 @@ about 190 ns.
 
 At a fixed inversion coefficient the gate area grows with the tail current
 times L squared, while the output time constant falls with the current, so
-the product of the input and output time constants goes with L squared and
-L = 4 cannot meet the budget at any tail current. The pair is now four halves
+the product of the input and output time constants goes with L squared. At
+L = 4 even balanced time constants of about 140 ns at the hot crossing would
+leave about 1.4 LSB (an estimate from two real poles, not simulated). The pair is now four halves
 of 2 x 750/3 um (3000/3 a side, 9000 um2 of gate), with the input switches at
-W = 40. The shorter pair has less output resistance, so the loads are 1%
-longer (two segments of L = 26.4 a side) to keep A = 11.36 at 27 C, and the
-drift at 125 C moved by about -0.55% against the L = 4 pair at tt (0.97%
-against 0.41%, drift bench, schematic).
+W = 40.
+
+The shorter pair has less output resistance, which cost about 0.55% of
+sensitivity at 125 C against the L = 4 pair at tt (drift bench, schematic,
+0.97% against 0.41%). The tail units are therefore L = 3 as well (W = 120).
+The sink's DIBL lets the 1:8 ratio rise with temperature, which brings the
+drift at tt back to 0.72%. The loads are two segments of L = 26.6 a side,
+about 2% more than half the first cut's, to keep A = 11.36 at 27 C.
