@@ -17,8 +17,8 @@ array set size {
     ctat_w        4       ctat_l      4
     knee_w        4       knee_l      4
     pair_w        25      pair_l      3     pair_fingers 120  pair_rows   4
-    tail_w        10      tail_l      4     tail_unit   16    tail_sinks  8   tail_rows  2
-    load_l        26.4    load_segs   2
+    tail_w        10      tail_l      3     tail_unit   12    tail_sinks  8   tail_rows  2
+    load_l        26.6    load_segs   2
 }
 
 # Preamp input switches: name, w, l, copies, first column, {drain count gate}
