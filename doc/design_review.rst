@@ -5,7 +5,10 @@ Design review
 The plan was reviewed before design by readers who had only the specification,
 the plan and the locked limits. Each finding below was shown with a concrete
 case, and the plan was fixed before any circuit was drawn. A second reading of
-the plan added case S1. The table gives the failing case, its severity, the fix
+the plan added case S1. The first transistor cut was then read and run at the
+locked corners and at crossings outside them (R10 to R13), and the revised
+plan was read once more (R14 to R18). Cases found while repairing these are
+entered as B1 and L1. The table gives the failing case, its severity, the fix
 and the bench or run that covers it. Where the covering part is not built yet,
 it is named and the part stands in signoff/pending.
 
@@ -43,8 +46,7 @@ it is named and the part stands in signoff/pending.
      - Every knee current is a PTAT voltage across res_high_po against a
        bipolar Vbe, divided by res_high_po, with 60 mV or more of emitter
        degeneration.
-     - drift row at slow and fast, and one drift run at the crossings (not
-       run yet, listed)
+     - drift row at slow and fast, and the drift bench in the crossing record
    * - R4
      - One millivolt of A1 offset moves the sensitivity by about 1 % at
        125 C, and an NMOS pair keeps only 0.15 V for its tail at ss, 1.62 V,
@@ -52,15 +54,15 @@ it is named and the part stands in signoff/pending.
      - serious
      - A1 with 70 dB or more of gain, input devices of 300 um2 or more, an
        NMOS pair.
-     - stability bench (prints a1_offset_mv and tail_vds_v), the crossing run
-       and the mismatch drift row (not built yet, listed)
+     - stability bench (prints a1_offset_mv and tail_vds_v), the crossing
+       record and the stretch row drift_mismatch over 10 samples at tt
    * - R5
      - An offset word taken at 27 C leaves about 2.3 LSB at 125 C for a
        preamp offset of 0.3 mV.
      - serious
      - The model prints the stale offset, and the datasheet asks for a new
        enable after a large temperature change.
-     - offset bench, printed stale_lsb (not built yet, listed)
+     - offset bench, printed stale_lsb
    * - R6
      - A supply ramp with EN high leaves the sequencer and the bias enable in
        a random state.
@@ -75,9 +77,8 @@ it is named and the part stands in signoff/pending.
        that 11 bits need.
      - minor
      - Tracking runs from the write clock, 1.25 us, 8.7 time constants.
-     - top bench, whose codes are read right after each field step; the sized
-       preamp settles to about 1 % at slow, which stays open in
-       signoff/pending (tracking_settling)
+     - top bench, whose codes are read right after each field step, and the
+       settle bench (R11)
    * - R8
      - Logic in d_cosim draws no current, so the power row cannot see the
        sequencer.
@@ -101,3 +102,101 @@ it is named and the part stands in signoff/pending.
      - The tail target lies between the slopes of the two spans, and the
        project row drift_fullscale holds sens_error_fullscale_pct to 2 %.
      - drift bench (rows drift and drift_fullscale)
+   * - R10
+     - At fs, 1.98 V, -40 C the start-up node SU stayed at 1.12 V, because the
+       pull-up MSP grows with (VDD - V_T)^2 while the sense device MSN sank a
+       fixed 1.1 uA. A1's loop gain fell to 9.9 dB, its offset rose to
+       0.77 mV and the channel read +225 and -226 at plus and minus 75 mT.
+     - serious
+     - MSN is four units, a 1:1 copy of MNB, with its gate on NBF, so it
+       sinks 1.63 uA or more against a worst pull-up of 0.96 uA. SU stays
+       at or below 35.8 mV at every crossing.
+     - stability bench, project rows startup_release (SU at most 50 mV) and
+       a1_gain (70 dB) over 1.62 and 1.98 V and -40 and 125 C at every
+       locked corner, planted fault bias_startup_pullup, crossing record
+   * - R11
+     - At the slow corner the preamp output was 1.1 % short at the sampling
+       instant after a 150 mT step, and at ff, 1.62 V, 125 C with high
+       passives the channel read +251, -250 and -2.
+     - serious
+     - Tracking was found to be set by the plate and the series switches
+       charging the pair's gates as much as by the loads. The pair is four
+       halves of 2 x 750/3 um, the tail 1:8 from units of 120/3 um, the
+       loads two segments of 26.6 um a side and the input switches 40 um
+       wide.
+     - settle bench, project row settle (0.5 LSB at the sampling instant),
+       crossing record
+   * - R12
+     - The locked corners never combine high supply with cold or a skewed
+       process, and R10 appears only at fs.
+     - serious
+     - The crossings include sf and fs at both supply and both temperature
+       ends.
+     - crossing record (doc/crossings.rst)
+   * - R13
+     - The nine-point range figure read 0.43 % at tt where a 5 C sweep
+       peaked at 0.53 % (105 C).
+     - minor
+     - The range figure sweeps -40 to 125 C in 5 C steps over plus and minus
+       75 mT, in a bench of its own because the extracted core makes each
+       point slow.
+     - drift_range bench (stretch row drift_range, tt)
+   * - R14
+     - Model parameters taken at 27 C alone cannot reach 0.5 % at 125 C.
+     - serious
+     - n and I_spec fitted at each temperature, and the preamp's own tail
+       current.
+     - model_drift row (not built yet, listed)
+   * - R15
+     - Halving R_L and doubling the tail with the same pair doubles its
+       inversion coefficient, so A falls about 7 % and the drift moves
+       -2.4 % at 125 C.
+     - serious
+     - The pair was widened with the tail. The shorter pair (L = 3) lost
+       output resistance, so the tail units are L = 3 too, and the drift was
+       re-taken on the resized preamp.
+     - drift bench (rows drift and drift_fullscale), top bench (function rows)
+   * - R16
+     - A settle bench that starts with the DAC already tracking never sees the
+       bottom-plate recharge at the start of a real track.
+     - serious
+     - The settle bench ends a conversion at the negative full-scale code,
+       restarts tracking at the write clock through the kit buffers with the
+       sequencer's timing and a field step to +150 mT, and reads the output
+       where the top-plate control starts to rise.
+     - settle bench (row settle)
+   * - R17
+     - A comparator noise figure from a transient is zero in ngspice.
+     - minor
+     - The comparator input bench integrates the .noise of the input stage at
+       its integration operating point over 1/(2 t_int), and finds the offset
+       by transient bisection.
+     - comparator and comparator_input benches, offset bench
+   * - R18
+     - One millivolt between the preamp's weak-inversion tail diode and sink
+       moves the drift by about 0.8 %.
+     - serious
+     - The tail mirror is a diode unit and eight sink units, each its own
+       instance, drawn in one row as sinks, diode, sinks with dummies at
+       both ends.
+     - drawn core (signoff/core.toml), stretch row drift_mismatch over 10
+       samples at tt
+   * - B1
+     - With EN low the generator held a powered state (PG at 0.36 V, 247 uA
+       out of IBIAS) at tt, 1.98 V, -40 C, and the enable case then did not
+       settle. The first cut holds it too when its operating point starts
+       there.
+     - serious
+     - MXNBF grounds NBF while EN is low, so A1's tail and output sink are
+       off and the power-down switches win.
+     - operating points with EN low started in the powered state by
+       .nodeset at tt, fs and ff (once, outside CI), startup bench
+   * - L1
+     - The kit's res_high_po model adds a head of about 520 Ohm to each
+       segment, so a layout of 25 um segments read 1.08 % and 1.93 % of
+       drift on the extracted core against 0.41 % and 0.45 % on the
+       schematic.
+     - serious
+     - Segments of up to 130 um, which keep every resistor 0.6 to 0.9 %
+       high, alike for the loads and the generator.
+     - drift bench on the extracted core (row drift)
