@@ -98,27 +98,34 @@ so a new enable is needed after a large change of die temperature.
 |---|---|
 | xschem/ | leaf cells: bethall_bias, bethall_preamp, bethall_cdac, bethall_comparator |
 | spice/ | bethall_analog, the level above the leaf cells with drivers and wire loads |
+| layout/ | bethall_core.tcl, the Magic script that draws bethall_bias and bethall_preamp |
 | rtl/ | bethall_sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the plate model and the post scripts |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
-| tests/ | pytest tests of the post scripts |
-| tools/ | generator of the datasheet figures (`make plots`) |
+| benches/ | ngspice testbenches, the plate model, the offset bench, the post scripts and the crossing corners |
+| model/ | behavioural model of the channel (so far the calibration arithmetic) |
+| signoff/ | sign-off configurations (bethall.toml, core.toml), locked limits and the pending list |
+| doc/ | datasheet, crossing record, design review and design notes |
+| tests/ | pytest tests of the model and the post scripts, planted faults |
+| tools/ | generators of the datasheet figures (`make plots`) and the layout picture (`make layout-png`) |
 
 ## Build and sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
-design machines, together with ngspice, xschem, Icarus Verilog and the SKY130
-kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+design machines, together with ngspice, xschem, Icarus Verilog, Magic,
+KLayout, Netgen and the SKY130 kit under `$PDK_ROOT`. The last line of a
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in signoff/pending.
 
 Two commands set up and run everything on a fresh machine:
 
 ```
-make signoff      # installs the Python packages, builds, runs signoff run signoff/bethall.toml
+make signoff      # installs the Python packages, builds, runs signoff run on every configuration in signoff/
 make test         # installs the Python packages, runs the pytest tests
 ```
 
-While designing, one bench runs at one corner with
-`signoff sim signoff/bethall.toml BENCH --corner tt`.
+`make` netlists the xschem cells, compiles the sequencer for d_cosim and
+draws the core into build/gds. signoff/bethall.toml holds every row of the
+specification, and signoff/core.toml checks the drawn core for DRC, LVS and
+extraction. While designing, one bench runs at one corner with
+`signoff sim signoff/bethall.toml BENCH --corner tt`, and
+`make crossings BENCHES="..."` runs benches at the crossing corners of
+benches/crossings.toml, outside CI.
