@@ -61,7 +61,7 @@ plots: setup
 		--top $(PLOT_RUNS)/top/tt/top_codes.txt
 
 # Crossing corners, outside CI: one bench at a time at every crossing corner,
-# logged under build/crossings (BENCHES=drift settle ... narrows the set)
+# logged under build/crossings, nominal only (BENCHES=drift settle ... narrows the set)
 CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' benches/crossings.toml)
 BENCHES   ?= startup stability drift noise
 
@@ -69,7 +69,7 @@ crossings: all
 	@mkdir -p build/crossings
 	for bench in $(BENCHES); do \
 		for corner in $(CROSSINGS); do \
-			signoff sim benches/crossings.toml $$bench --corner $$corner \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 				> build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner failed"; \
 			grep -h "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
 		done; \
