@@ -58,6 +58,7 @@ PLOT_RUNS := build/signoff/bethall/spec
 
 plots: setup
 	python3 tools/plots.py --drift $(PLOT_RUNS)/drift/tt/drift_sweep.txt \
+		--drift-range $(PLOT_RUNS)/drift_range/tt/drift_sweep.txt \
 		--top $(PLOT_RUNS)/top/tt/top_codes.txt
 
 # Crossing corners, outside CI: one bench at a time at every crossing corner,

@@ -19,16 +19,17 @@ import drift
 import top
 
 
-def drift_figure(sweep_file, output, label):
+def drift_figure(sweep_file, range_file, output, label):
     sweep = drift.read_sweep(sweep_file)
-    temperatures = sorted(sweep)
+    steps = drift.read_sweep(range_file)
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
 
-    # The bench takes the full span at the judged temperatures only
+    # The half span every 5 C from drift_range, the full span at the judged
+    # temperatures from drift
     judged = sorted((*drift.LOCKED_C, drift.REFERENCE_C))
-    for fields, points, name in ((drift.HALF_SPAN_MT, temperatures, "plus and minus 75 mT"),
-                                 (drift.FULL_SPAN_MT, judged, "plus and minus 150 mT")):
-        axes.plot(points, drift.errors_pct(sweep, points, fields), marker="o", label=name)
+    for curves, fields, points, name in ((steps, drift.HALF_SPAN_MT, sorted(steps), "plus and minus 75 mT"),
+                                         (sweep, drift.FULL_SPAN_MT, judged, "plus and minus 150 mT")):
+        axes.plot(points, drift.errors_pct(curves, points, fields), marker="o", label=name)
 
     for limit in (-2, 2):
         axes.axhline(limit, color="red", linewidth=0.8)
@@ -68,13 +69,15 @@ def top_figure(codes_file, output, label):
 def main():
     parser = argparse.ArgumentParser(description="Datasheet figures")
     parser.add_argument("--drift", type=Path, required=True, help="drift_sweep.txt of a drift run")
+    parser.add_argument("--drift-range", type=Path, required=True,
+                        help="drift_sweep.txt of a drift_range run")
     parser.add_argument("--top", type=Path, required=True, help="top_codes.txt of a top run")
-    parser.add_argument("--label", default="tt, schematic")
+    parser.add_argument("--label", default="tt, extracted core")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")
     arguments = parser.parse_args()
 
     arguments.out.mkdir(parents=True, exist_ok=True)
-    drift_figure(arguments.drift, arguments.out / "drift.png", arguments.label)
+    drift_figure(arguments.drift, arguments.drift_range, arguments.out / "drift.png", arguments.label)
     top_figure(arguments.top, arguments.out / "top_codes.png", arguments.label)
     return 0
 
