@@ -16,10 +16,12 @@ sequencer complete the converter. After enable, the sequencer shorts the
 preamp input, averages eight conversions into an offset word and subtracts it
 from every later code.
 
-The figures in this datasheet come from transistor-level runs of the
-schematics (xschem netlists, kit models, estimated wire loads). None comes
-from an extracted layout, because the core is not drawn yet, and none from the
-behavioural model, which is not built yet.
+The core, the bias generator and the preamp, is drawn (section 7), and every
+transistor-level figure in this datasheet simulates its extracted netlist
+(capacitance only) with the schematics of the DAC and the comparator, the
+kit's models and estimated wire loads between the blocks. The offset figures
+come from the calibration model fed by transistor DC mismatch runs of the
+same netlists. Each figure names its run.
 
 2. Operation
 ============
@@ -157,20 +159,74 @@ starts to track. The codes are +256, -255 and 0 LSB against +256, -256 and 0.
    Figure 2. EN, READY, VALID and the codes, top bench, tt, schematic,
    whole sign-off run of 2026-12-20.
 
-6. Limitations
+6. Offset calibration
+=====================
+
+The offset bench draws 30 mismatch samples at each corner. For each sample it
+simulates the preamp's output offset with its input shorted (calibration) and
+with the plate connected at zero field (conversion), at -40, 27 and 125 C,
+and finds the comparator's input offset by transient bisection at the same
+temperatures. The calibration model then runs eight noisy conversions and the
+sequencer's arithmetic (three fraction bits, rounding half up, saturation),
+with the sampled noise from a .noise run of the preamp into its DAC and the
+comparator's .noise estimate. The table gives the worst residual offset over
+the 30 samples, the spread before calibration and the worst stale offset,
+which is the residual of a word taken at 27 C and read at -40 and 125 C.
+
+OFFSET_TABLE
+
+The stale offset shows why a new enable is needed after a large change of
+die temperature (section 9).
+
+7. Layout
+=========
+
+bethall_bias and bethall_preamp are drawn by layout/bethall_core.tcl, one
+Magic script that places the kit's device generators and its pnp and npn
+cells in rows at fixed coordinates. Each row has a channel below it with one
+metal2 track a net, and the tracks of a net meet on a metal3 spine at the
+left of the cell, where the ports are labelled. The matched groups are drawn
+as follows: Q1 in the centre of the 3 x 3 pnp array with a ring of 16
+dummies, the PTAT mirror as one interleaved row, A1's pair as ABBA, the
+preamp pair as a cross-quad in four rows, its 1:8 tail as sinks, diode,
+sinks, and the loads side by side as ABAB, with tied-off dummies at the ends
+of every row. Long resistors are straight segments of up to 130 um in
+series, because the kit's model adds about 520 Ohm to each segment.
+
+.. figure:: figures/core_layout.png
+
+   Figure 3. bethall_bias (left) and bethall_preamp (right), drawn by
+   layout/bethall_core.tcl, picture by tools/layout_png.py.
+
+CORE_TABLE
+
+8. Crossings
+============
+
+Each block's shortest benches were run once outside CI at twelve crossing
+corners that the three sign-off corners do not reach (slow and cold at low
+supply, fast and hot at low supply, passives against transistors, and sf and
+fs at both supply and both temperature ends). doc/crossings.rst holds every
+figure. Two figures miss there and stand in signoff/pending: A1's loop gain
+is 67.5 dB at fs and 125 C against 70 dB, and the settle error is 0.685 LSB
+at ff, 1.62 V, 125 C with high passives against 0.5 LSB.
+
+9. Limitations
 ==============
 
 The offset word is taken at one temperature. The preamp gain moves by about a
-third from 27 to 125 C, so a preamp offset calibrated at 27 C grows again as
-the die warms. The plan estimates about 2.3 LSB at 125 C for 0.3 mV of preamp
-offset; this has not been simulated yet. A new enable is needed after a large
-change of die temperature.
+third from 27 to 125 C, so an offset calibrated at 27 C grows again as the die
+warms, by up to the stale offset of section 6. A new enable is needed after a
+large change of die temperature.
 
 The power figure is the transistor circuit from VDD and VREF. The sequencer
 runs in cosimulation and draws no current there, and its power from the flow
 is not added yet.
 
-Items not met or not built are listed in signoff/pending.
+The sndr and model_drift rows need the rest of the behavioural model, and the
+logic and flow rows need the logic bench and the flow. None of these is built
+yet. Items not met or not built are listed in signoff/pending.
 
 The figures of this datasheet are drawn by ``make plots`` (tools/plots.py)
-from the typical-corner files of the last whole sign-off run.
+from the typical-corner files of the last whole sign-off run, and the layout
+picture by ``make layout-png``.
