@@ -9,9 +9,11 @@ against PMOS, because the bias generator sets PMOS mirrors against NMOS sinks
 and its start-up compares a PMOS pull-up with an NMOS sense device. Each
 block's shortest benches ran once at every crossing, outside CI, with
 ``make crossings BENCHES="..."``, which calls
-``signoff sim benches/crossings.toml BENCH --corner NAME``. Every figure here
-is from the schematic (xschem netlists, kit models, estimated wire loads), in
-runs of 2026-12-20.
+``signoff sim benches/crossings.toml BENCH --corner NAME`` without mismatch.
+The runs of 2026-12-20 and 21 simulate the extracted netlists of the drawn
+core (bethall_bias and bethall_preamp, capacitance only) with the schematics
+of the DAC and the comparator. The rows tt, slow and fast are the sign-off
+corners, run the same way with ``signoff sim signoff/bethall.toml``.
 
 1. Corners
 ==========
@@ -45,39 +47,29 @@ resistors. The table gives the slower of the two start-up cases, the output
 current, the worse phase margin, A1's loop gain and offset at its operating
 point, and the start-up node SU, which must fall to near ground once the
 core runs. The limits are 20 us (startup), 45 deg (stability), 50 mV
-(startup_release) and 70 dB (a1_gain). The rows after the first three repeat
-the locked corners at the other supply and temperature ends, as the rows
-startup_release and a1_gain do in CI.
+(startup_release) and 70 dB (a1_gain). In CI the rows startup_release and
+a1_gain also take the sign-off corners to the other supply and temperature
+ends.
 
 ======================= ======== ======== ======== ========= ========= ========
 Corner                  Settle   IBIAS    Phase    A1 gain   A1 offset SU
                         (us)     (uA)     (deg)    (dB)      (mV)      (mV)
 ======================= ======== ======== ======== ========= ========= ========
-tt                      6.37     10.00    62.9     81.5      0.017     18.8
-slow                    6.04     7.03     66.5     80.7      0.011     10.9
-fast                    6.96     19.32    51.9     74.8      0.111     29.1
-tt, 1.62 V, -40 C       4.02     7.93     65.2     80.5      0.012     11.2
-tt, 1.98 V, -40 C       6.71     8.17     65.5     80.8      0.018     31.4
-tt, 1.62 V, 125 C       11.86    16.47    57.7     79.7      0.079     13.3
-tt, 1.98 V, 125 C       9.03     16.73    57.9     79.8      0.082     27.9
-slow, 1.98 V, -40 C     7.31     7.27     66.9     81.0      0.017     31.3
-slow, 1.62 V, 125 C     14.93    14.63    63.9     81.8      0.074     12.0
-slow, 1.98 V, 125 C     11.55    14.88    64.1     82.0      0.076     25.5
-fast, 1.62 V, -40 C     2.41     9.19     63.5     80.0      0.013     11.2
-fast, 1.98 V, -40 C     5.83     9.45     63.8     80.3      0.019     31.1
-fast, 1.62 V, 125 C     9.23     19.02    51.8     74.8      0.106     14.2
-ss_162_m40              4.80     7.97     65.2     80.9      0.010     9.9
-ff_162_125              11.55    16.30    54.8     74.5      0.079     15.7
-ss_162_m40_rclow        3.89     9.31     63.6     81.0      0.010     8.9
-ff_162_125_rchigh       14.07    14.34    58.2     74.2      0.064     17.1
-sf_162_m40              4.42     7.86     65.1     80.9      0.008     9.4
-sf_162_125              10.75    16.37    57.8     82.8      0.045     11.7
-sf_198_m40              7.01     8.12     65.5     81.3      0.015     27.6
-sf_198_125              7.95     16.64    58.0     83.0      0.048     25.1
-fs_162_m40              7.83     7.98     65.1     79.4      0.016     13.1
-fs_162_125              13.19    16.64    58.4     67.5      0.252     15.1
-fs_198_m40              6.26     8.22     65.4     79.7      0.023     35.8
-fs_198_125              10.12    16.91    58.4     67.5      0.259     30.7
+tt                      4.60     10.02    60.8     81.5      0.017     18.9
+slow                    6.99     7.03     66.2     80.6      0.011     10.9
+fast                    6.28     19.41    47.2     74.8      0.111     29.1
+ss_162_m40              5.70     7.97     64.9     80.8      0.010     9.9
+ff_162_125              11.64    16.37    49.8     74.5      0.080     15.7
+ss_162_m40_rclow        4.61     9.31     63.4     81.0      0.010     8.9
+ff_162_125_rchigh       14.13    14.40    53.0     74.2      0.064     17.1
+sf_162_m40              4.46     7.86     64.8     80.9      0.008     9.4
+sf_162_125              10.71    16.45    52.4     82.8      0.045     11.7
+sf_198_m40              7.83     8.12     65.2     81.2      0.015     27.6
+sf_198_125              6.15     16.72    52.6     83.0      0.048     25.2
+fs_162_m40              8.89     7.98     64.8     79.4      0.016     13.1
+fs_162_125              13.25    16.72    53.5     67.5      0.256     15.2
+fs_198_m40              7.41     8.22     65.1     79.6      0.023     35.8
+fs_198_125              9.99     17.00    53.5     67.5      0.263     30.8
 ======================= ======== ======== ======== ========= ========= ========
 
 The first cut's start-up held at fs, 1.98 V, -40 C (SU at 1.12 V, A1's loop
@@ -85,15 +77,56 @@ gain 9.9 dB, no settling). With the repaired start-up every case settles and
 SU stays at or below 35.8 mV. A1's loop gain misses its 70 dB at fs and
 125 C, at both supplies, with 67.5 dB, and stands in signoff/pending with
 doc/notes/bias_a1_gain_fs_hot.rst. Its offset there is 0.26 mV, inside the
-0.3 mV that the drift budget allows.
+0.3 mV that the drift budget allows. The CTAT loop keeps 47.2 deg at fast,
+against 51.9 deg on the schematic.
 
 3. Preamp
 =========
 
-PREAMP_TABLE
+The drift bench takes the slope over plus and minus 75 mT (the row, 2 %)
+and over plus and minus 150 mT (the project row drift_fullscale, 2 %) at
+-40 and 125 C against 27 C. It sweeps the temperature itself, so a crossing's
+own temperature does not enter and the 125 C crossings repeat the -40 C
+figures. The settle bench gives the tracking error at the sampling instant
+after a 300 mT step (0.5 LSB), and the noise bench the preamp's input noise
+from 10 Hz to 50 kHz (.noise estimate, 10 uVrms).
+
+======================= ========== ========== ========== ==========
+Corner                  Drift      Full span  Settle     Noise
+                        (%)        (%)        (LSB)      (uVrms)
+======================= ========== ========== ========== ==========
+tt                      0.45       0.74       0.012      2.12
+slow                    0.70       1.31       0.176      2.08
+fast                    0.70       0.35       0.031      2.20
+ss_162_m40              0.72       1.53       0.029      2.03
+ff_162_125              1.00       0.84       0.206      2.33
+ss_162_m40_rclow        1.02       1.82       0.003      1.96
+ff_162_125_rchigh       1.31       0.61       0.685      2.40
+sf_162_m40              1.03       1.25       0.009      1.91
+sf_162_125              1.03       1.25       0.183      2.31
+sf_198_m40              0.90       0.34       0.003      1.84
+sf_198_125              0.90       0.34       0.108      2.27
+fs_162_m40              0.40       1.22       0.036      2.04
+fs_162_125              0.40       1.22       0.277      2.36
+fs_198_m40              0.39       0.91       0.004      1.85
+fs_198_125              0.39       0.91       0.142      2.28
+======================= ========== ========== ========== ==========
+
+Drift and noise hold at every crossing, and drift_fullscale comes closest
+with 1.82 % at ss with low passives. The settle error misses at ff, 1.62 V,
+125 C with high passives, with 0.685 LSB on the extracted core (0.352 LSB on
+the schematic). It stands in signoff/pending with
+doc/notes/settle_extracted_hot.rst.
+
+The 5 C range bench (drift_range) ran at slow and fast once outside CI while
+the machine carried about 30 other simulations, and both runs stopped at
+signoff's 30-minute limit. Those two corners have no range figure yet.
 
 4. Comparator with its DAC
 ==========================
+
+The comparator and the DAC are not drawn, so these figures are from their
+schematics.
 
 The comparator bench rebuilds the last comparison of a conversion on a DAC
 pair and measures the decision for plus and minus a quarter LSB, and the
