@@ -63,12 +63,14 @@ preamp output has 1.25 us to settle onto the DAC before the next sample.
 3. Characteristics
 ==================
 
-The table gives the figures of the specification at the three sign-off
-corners. The typical corner is tt, 1.8 V, 27 C. The slow corner is ss,
-1.62 V, -40 C with high resistor and capacitor values, and the fast corner is
-ff, 1.98 V, 125 C with low values. The drift bench sweeps -40, 27 and 125 C
-inside each corner. Every figure is from the schematic, in the whole run of
-``signoff run signoff/bethall.toml`` on 2026-12-20.
+The table gives the figures of the specification and the project's own rows
+at the three sign-off corners. The typical corner is tt, 1.8 V, 27 C. The
+slow corner is ss, 1.62 V, -40 C with high resistor and capacitor values, and
+the fast corner is ff, 1.98 V, 125 C with low values. The drift bench sweeps
+-40, 27 and 125 C inside each corner. Every figure is from the whole run of
+``.ci/run`` on a clean clone on 2026-12-21. The transistor figures simulate
+the extracted core with the schematics of the DAC and the comparator, and the
+offset figures come from the calibration model fed by those netlists.
 
 .. list-table::
    :header-rows: 1
@@ -82,21 +84,27 @@ inside each corner. Every figure is from the schematic, in the whole run of
    * - drift
      - sens_error_pct (%)
      - at most 2
-     - 0.41
-     - 0.55
-     - 0.73
+     - 0.45
+     - 0.70
+     - 0.70
    * - drift_fullscale (project)
      - sens_error_fullscale_pct (%)
      - at most 2
-     - 0.45
-     - 0.99
-     - 0.13
+     - 0.74
+     - 1.31
+     - 0.35
    * - noise (.noise estimate)
      - vn_uvrms (uVrms)
      - at most 10
-     - 2.74
-     - 2.92
-     - 2.79
+     - 2.12
+     - 2.08
+     - 2.20
+   * - offset (model)
+     - residual_lsb (LSB), worst of 30
+     - at most 2
+     - 0.50
+     - 0.61
+     - 0.83
    * - first_code
      - first_code_us (us)
      - at most 100
@@ -106,32 +114,60 @@ inside each corner. Every figure is from the schematic, in the whole run of
    * - function_tt, function
      - gain_error_pct (%)
      - -5 to 5 at tt, -10 to 10
+     - 0.20
+     - -1.37
      - -0.20
-     - -2.15
-     - -0.59
    * - power (without the sequencer)
      - power_uw (uW)
      - at most 400 at tt
-     - 144.8
-     - 93.1
-     - 279.6
+     - 213.8
+     -
+     -
    * - stability
      - phase_margin_deg (deg)
      - at least 45
-     - 63.2
-     - 66.6
-     - 52.0
+     - 60.8
+     - 66.2
+     - 47.2
    * - startup
      - settle_us (us)
      - at most 20
-     - 8.73
-     - 10.26
-     - 7.67
+     - 4.60
+     - 6.99
+     - 6.28
+   * - startup_release (project)
+     - startup_node_mv (mV)
+     - at most 50
+     - 31.5
+     - 31.4
+     - 31.2
+   * - a1_gain (project)
+     - loop_gain_core_db (dB)
+     - at least 70
+     - 79.7
+     - 80.6
+     - 74.8
+   * - settle (project)
+     - settle_error_lsb (LSB)
+     - at most 0.5
+     - 0.012
+     - 0.18
+     - 0.031
+   * - comparator_decision (project, schematic)
+     - decision_ns (ns)
+     - at most 50
+     - 8.6
+     - 20.8
+     - 4.8
 
-The offset, sndr and model_drift rows need the behavioural model, and the
-logic and flow rows need the logic bench and the flow. None of these is built
-yet. The power row holds at tt only, and the slow and fast figures are
-printed for reference.
+The rows startup_release and a1_gain take the worst of 1.62 and 1.98 V and
+of -40 and 125 C at each corner. At tt the stretch rows read 0.64 % for the
+drift from -40 to 125 C in 5 C steps (drift_range) and 1.92 % for the worst of
+ten mismatch samples of the drift bench (drift_mismatch). The top bench reads
++256, -257 and -1 at +75, -75 and 0 mT at tt, +253, -252 and 0 at slow, and
++255, -256 and 0 at fast. The sndr and model_drift rows need the rest of the
+behavioural model, and the logic and flow rows need the logic bench and the
+flow. None of these is built yet.
 
 4. Sensitivity over temperature
 ===============================
@@ -140,24 +176,25 @@ The sensitivity is the least-squares slope of the differential preamp output
 over five fields. Over plus and minus 75 mT the preamp's tanh compression is
 small, over the full plus and minus 150 mT it is larger, and the tail current
 is shaped for the middle of the two, so both spans stay inside 2 %. Figure 1
-shows both spans at nine temperatures from the drift bench at tt.
+shows the half span every 5 C (drift_range bench) and the full span at the
+judged temperatures (drift bench).
 
 .. figure:: figures/drift.png
 
-   Figure 1. Sensitivity change against 27 C, drift bench, tt, schematic,
-   whole sign-off run of 2026-12-20.
+   Figure 1. Sensitivity change against 27 C, drift and drift_range benches,
+   tt, extracted core, whole run of 2026-12-21.
 
 5. Start-up and first codes
 ===========================
 
 Figure 2 shows the top bench at tt. The field is +75 mT through calibration
 and the first code, then -75 mT and 0 mT, each stepped as the next conversion
-starts to track. The codes are +256, -255 and 0 LSB against +256, -256 and 0.
+starts to track. The codes are +256, -257 and -1 LSB against +256, -256 and 0.
 
 .. figure:: figures/top_codes.png
 
-   Figure 2. EN, READY, VALID and the codes, top bench, tt, schematic,
-   whole sign-off run of 2026-12-20.
+   Figure 2. EN, READY, VALID and the codes, top bench, tt, extracted core,
+   whole run of 2026-12-21.
 
 6. Offset calibration
 =====================
@@ -173,7 +210,35 @@ comparator's .noise estimate. The table gives the worst residual offset over
 the 30 samples, the spread before calibration and the worst stale offset,
 which is the residual of a word taken at 27 C and read at -40 and 125 C.
 
-OFFSET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - residual offset, worst of 30 (LSB, limit 2)
+     - 0.50
+     - 0.61
+     - 0.83
+   * - offset before calibration, sigma (LSB)
+     - 6.46
+     - 5.77
+     - 9.26
+   * - stale offset, worst of 30 (LSB)
+     - 7.78
+     - 7.47
+     - 8.39
+   * - comparator offset, sigma (mV)
+     - 2.40
+     - 2.36
+     - 2.79
+   * - preamp output offset, sigma (mV)
+     - 2.04
+     - 1.58
+     - 3.49
+
+The figures are from the offset bench in the whole run of 2026-12-21.
 
 The stale offset shows why a new enable is needed after a large change of
 die temperature (section 9).
@@ -198,7 +263,19 @@ series, because the kit's model adds about 520 Ohm to each segment.
    Figure 3. bethall_bias (left) and bethall_preamp (right), drawn by
    layout/bethall_core.tcl, picture by tools/layout_png.py.
 
-CORE_TABLE
+signoff/core.toml checks both cells. They are clean in the kit's KLayout
+DRC deck and in Magic's full rules, and match their schematics in LVS. The
+table gives the areas and the core's own row, the preamp gain at 27 C from a
+deck that holds only the drawn generator and preamp with a capacitor for the
+DAC, in the same whole run.
+
+=============================== =========== =========== ===========
+Figure                          tt          slow        fast
+=============================== =========== =========== ===========
+core_gain (limit 10.8 to 12.0)  11.42       11.33       11.46
+=============================== =========== =========== ===========
+
+The generator takes 67,842 um2 and the preamp 47,437 um2.
 
 8. Crossings
 ============
@@ -223,9 +300,7 @@ The power figure is the transistor circuit from VDD and VREF. The sequencer
 runs in cosimulation and draws no current there, and its power from the flow
 is not added yet.
 
-The sndr and model_drift rows need the rest of the behavioural model, and the
-logic and flow rows need the logic bench and the flow. None of these is built
-yet. Items not met or not built are listed in signoff/pending.
+Items not met or not built are listed in signoff/pending.
 
 The figures of this datasheet are drawn by ``make plots`` (tools/plots.py)
 from the typical-corner files of the last whole sign-off run, and the layout

@@ -40,39 +40,64 @@ sections 1.2 and 1.3.
 ## Results
 
 Every row of the specification is listed with the bench that made its
-figure. No layout is drawn yet and the model is not built yet, so every
-figure comes from the schematic. Rows that are not met or not built stand in
-[signoff/pending](signoff/pending) with their reason. The sign-off verdict
-is SIGNOFF OPEN.
+figure. The core (bethall_bias and bethall_preamp) is drawn, and every
+transistor bench simulates its extracted netlist (capacitance only) with the
+schematics of the DAC and the comparator. The offset row comes from the
+calibration model fed by transistor DC mismatch runs of the same netlists.
+Rows that are not met or not built stand in [signoff/pending](signoff/pending)
+with their reason, and the sign-off verdict of signoff/bethall.toml is
+SIGNOFF OPEN. signoff/core.toml, which checks the drawn core, ends in SIGNOFF
+PASS.
 
-The figures below are from the whole run of `signoff run
-signoff/bethall.toml` on 2026-12-20, on the schematic (transistors and
-estimated wire loads). The typical corner tt is tt, 1.8 V and 27 C. The slow
+The figures below are from the whole run of `.ci/run` on a clean clone on
+2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
+signoff/core.toml`). The typical corner tt is tt, 1.8 V and 27 C. The slow
 corner is ss, 1.62 V and -40 C with high resistors and capacitors, and the
 fast corner is ff, 1.98 V and 125 C with low resistors and capacitors.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| drift | sens_error_pct (%) | at most 2 (stretch 0.75) | 0.41 | 0.55 | 0.73 | drift bench, schematic |
-| drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | 0.45 | 0.99 | 0.13 | drift bench, schematic |
-| noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | 2.74 | 2.92 | 2.79 | noise bench, schematic, .noise estimate |
-| first_code | first_code_us (us) | at most 100 | 78.75 | 78.75 | 78.75 | top bench, schematic |
-| function_tt | gain_error_pct (%) | -5 to 5, tt only | -0.20 | | | top bench, schematic |
-| function | gain_error_pct (%) | -10 to 10 | -0.20 | -2.15 | -0.59 | top bench, schematic |
-| power | power_uw (uW) | at most 400, tt only | 144.8 | | | top bench, schematic, without the sequencer |
-| stability | phase_margin_deg (deg) | at least 45 | 63.2 | 66.6 | 52.0 | stability bench, schematic |
-| startup | settle_us (us) | at most 20 | 8.73 | 10.26 | 7.67 | startup bench, schematic |
-| offset | residual_lsb (LSB) | at most 2 | not built | | | model, pending |
+| drift | sens_error_pct (%) | at most 2 (stretch 0.75) | 0.45 | 0.70 | 0.70 | drift bench, extracted core |
+| drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | 0.74 | 1.31 | 0.35 | drift bench, extracted core |
+| drift_range (project, stretch) | sens_error_range_pct (%) | at most 2 | 0.64 | | | drift_range bench, 5 C steps, extracted core |
+| drift_mismatch (project, stretch) | sens_error_pct (%), worst of 10 samples | at most 2 | 1.92 | | | drift bench, extracted core |
+| noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | 2.12 | 2.08 | 2.20 | noise bench, extracted core, .noise estimate |
+| offset | residual_lsb (LSB), worst of 30 samples | at most 2 | 0.50 | 0.61 | 0.83 | offset bench, model fed by the extracted core |
+| offset_spread (stretch) | raw_lsb (LSB), sigma of 30 samples | printed | 6.46 | 5.77 | 9.26 | offset bench, model fed by the extracted core |
+| first_code | first_code_us (us) | at most 100 | 78.75 | 78.75 | 78.75 | top bench, extracted core |
+| function_tt | gain_error_pct (%) | -5 to 5, tt only | 0.20 | | | top bench, extracted core |
+| function | gain_error_pct (%) | -10 to 10 | 0.20 | -1.37 | -0.20 | top bench, extracted core |
+| power | power_uw (uW) | at most 400, tt only | 213.8 | | | top bench, extracted core, without the sequencer |
+| stability | phase_margin_deg (deg) | at least 45 | 60.8 | 66.2 | 47.2 | stability bench, extracted core |
+| startup | settle_us (us) | at most 20 | 4.60 | 6.99 | 6.28 | startup bench, extracted core |
+| startup_release (project) | startup_node_mv (mV), 1.62 and 1.98 V, -40 and 125 C | at most 50 | 31.5 | 31.4 | 31.2 | stability bench, extracted core |
+| a1_gain (project) | loop_gain_core_db (dB), 1.62 and 1.98 V, -40 and 125 C | at least 70 | 79.7 | 80.6 | 74.8 | stability bench, extracted core |
+| settle (project) | settle_error_lsb (LSB) | at most 0.5 | 0.012 | 0.18 | 0.031 | settle bench, extracted core |
+| comparator_decision (project) | decision_ns (ns) | at most 50 | 8.6 | 20.8 | 4.8 | comparator bench, schematic |
+| core_gain (core.toml) | preamp gain at 27 C | 10.8 to 12.0 | 11.42 | 11.33 | 11.46 | core_gain bench, extracted core |
 | sndr | sndr_db (dB) | at least 40 | not built | | | model, pending |
 | model_drift | error_pct (%) | at most 0.5 | not built | | | model, pending |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | not built | | | Icarus, pending |
 | setup_slack, hold_slack, route | slack (ns), violations | at least 0, 0 | not built | | | OpenROAD flow, pending |
 
 The top bench also prints the codes at +75, -75 and 0 mT, which should read
-+256, -256 and 0. They read +256, -255 and 0 at tt, +252, -249 and -2 at
-slow, and +255, -254 and 0 at fast. The shortfall at the slow corner comes
-from tracking settling, described in doc/notes/top_tracking_slow.rst. The
-datasheet is doc/datasheet.rst.
++256, -256 and 0. They read +256, -257 and -1 at tt, +253, -252 and 0 at
+slow, and +255, -256 and 0 at fast. Two figures miss at crossing corners
+outside CI and stand in signoff/pending: A1's loop gain at fs and 125 C, and
+the settle error at ff, 1.62 V, 125 C with high passives (doc/crossings.rst).
+The datasheet is doc/datasheet.rst.
+
+## Layout
+
+bethall_bias and bethall_preamp are drawn by layout/bethall_core.tcl, one
+Magic script that places the kit's device generators and its pnp and npn
+cells in rows at fixed coordinates, with one metal2 track a net under each
+row and a metal3 spine at the left where the ports are labelled. Both cells
+are DRC-clean in the kit's KLayout deck and in Magic, and match their
+schematics in LVS (signoff/core.toml). The bias generator takes 67,842 um2
+and the preamp 47,437 um2.
+
+![The drawn core: bethall_bias left, bethall_preamp right](doc/figures/core_layout.png)
 
 ## Ports
 
