@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,55 +14,17 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from bench_io import BenchDataError, read_figures, report  # noqa: E402
 from model import calibration  # noqa: E402
+from model.spice import compose, header_at, simulate  # noqa: E402
 
 BENCHES = ROOT / "benches"
 TEMPERATURES = (-40.0, 27.0, 125.0)
 CALIBRATION_C = 27.0
 STALE_C = (-40.0, 125.0)
-NGSPICE_SECONDS = 600
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def header_at(header, celsius):
-    """The corner's header with its .temp line moved to the given temperature."""
-    lines = header.splitlines()
-    temps = [number for number, line in enumerate(lines) if line.lower().startswith(".temp")]
-    if len(temps) != 1:
-        raise BenchDataError("the header does not hold exactly one .temp line")
-    lines[temps[0]] = f".temp {celsius:g}"
-    return "\n".join(lines) + "\n"
-
-
-def compose(deck, header_path, netlist_path):
-    """A bench deck with the header and the cells in front and its includes resolved."""
-    lines = deck.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            line = f".include {(deck.parent / words[1]).resolve()}"
-        body.append(line)
-    return "\n".join([lines[0], f".include {header_path}", f".include {netlist_path}", *body]) + "\n"
-
-
-def simulate(text, name, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise BenchDataError(f"{name} did not finish") from None
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BenchDataError(f"{name} failed: {errors[0] if errors else result.returncode}")
-    return output
-
 
 def preamp_offsets(output):
     """Calibration and run mode output offsets in V, by temperature."""

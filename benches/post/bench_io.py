@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# bench_io.py    Error type and figure printing of the post scripts
+# bench_io.py    Error type and figure printing of the bench scripts
 # ----------------------------------------------------------------------------
 
-import math
 import sys
+from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-class BenchDataError(Exception):
-    pass
+from model.spice import SimulationError as BenchDataError  # noqa: E402,F401
+from model.spice import read_figures  # noqa: E402,F401
 
 
 def report(script, compute):
@@ -20,24 +21,3 @@ def report(script, compute):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def read_figures(text, names):
-    """Values printed as 'name = number' for each of the names."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split("=")
-        if len(words) != 2 or words[0].strip() not in names:
-            continue
-        name = words[0].strip()
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise BenchDataError(f"{name} is garbled: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BenchDataError(f"{name} is not a number")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchDataError(f"no value printed for {', '.join(missing)}")
-    return found

@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# spice.py    Block simulations through the sign-off header
+# ----------------------------------------------------------------------------
+
+import math
+import subprocess
+from pathlib import Path
+
+NGSPICE_SECONDS = 600
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header_at(header, celsius):
+    """The corner's header with its .temp line moved to the given temperature."""
+    lines = header.splitlines()
+    temps = [number for number, line in enumerate(lines) if line.lower().startswith(".temp")]
+    if len(temps) != 1:
+        raise SimulationError("the header does not hold exactly one .temp line")
+    lines[temps[0]] = f".temp {celsius:g}"
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, header_path, netlist_path):
+    """A bench deck with the header and the cells in front and its includes resolved."""
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            line = f".include {(deck.parent / words[1]).resolve()}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header_path}", f".include {netlist_path}", *body]) + "\n"
+
+
+def simulate(text, name, folder):
+    """Run one deck in batch mode and return its output; any error fails."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=NGSPICE_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name} did not finish") from None
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{name} failed: {errors[0] if errors else result.returncode}")
+    return output
+
+
+def read_figures(text, names):
+    """Values printed as 'name = number' for each of the names."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) != 2 or words[0].strip() not in names:
+            continue
+        name = words[0].strip()
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise SimulationError(f"{name} is garbled: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is not a number")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"no value printed for {', '.join(missing)}")
+    return found
