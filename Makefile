@@ -79,5 +79,19 @@ crossings: all
 test: setup
 	python3 -m pytest -q tests
 
+# ----------------------------------------------------------------------------
+# Sequencer logic and flow
+# ----------------------------------------------------------------------------
+
+# Icarus testbench and reset test, and the OpenROAD flow on sky130hd (about
+# four minutes on two threads), each logged under build/
+.PHONY: logic flow
+
+logic:
+	sh benches/logic.sh
+
+flow:
+	sh benches/flow.sh
+
 clean:
 	rm -rf build
