@@ -1,0 +1,4 @@
+* Capacitor corner parameters in the kit's form, values made up for the test
+.param sw_fox_cap = {1.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,0.0475,1)
+.param sw_cap_mim_ca = {2e-15+corner_factor*5e-16} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)
+.param sw_cap_mim_dw = {1e-07+corner_factor*1e-07} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)
