@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -26,6 +26,52 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + KELVIN) / CHARGE
 
 
+def gm_over_id(celsius, slope_factor, specific_current, current):
+    """gm/I_D = 2 / (1 + sqrt(1 + 4 IC)) / (n U_T), IC = I_D / I_spec, in 1/V."""
+    ic = np.asarray(current, dtype=float) / specific_current
+    return 2.0 / (1.0 + np.sqrt(1.0 + 4.0 * ic)) / (slope_factor * thermal_voltage(celsius))
+
+
+def fit_inversion(celsius, current, measured, anchor=None):
+    """n and I_spec that fit measured gm/I_D against I_D, least squares.
+
+    The residual is taken on the inverse of n U_T gm/I_D, which is linear in
+    n. With anchor = (I_D, gm/I_D) the curve is held through that point, so
+    the fit sets only the curvature about it.
+    """
+    current = np.asarray(current, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if current.shape != measured.shape or current.size < 3:
+        raise ValueError("the gm/ID fit needs at least three points")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(measured))):
+        raise ValueError("a gm/ID point is not a number")
+    if np.any(current <= 0) or np.any(measured <= 0):
+        raise ValueError("a gm/ID point is not positive")
+    if anchor is not None and not (np.all(np.isfinite(anchor)) and min(anchor) > 0):
+        raise ValueError("the gm/ID anchor is not a positive number")
+
+    unit = thermal_voltage(celsius)
+    inverse = 1.0 / (measured * unit)
+
+    def shape(log_spec, points):
+        return 0.5 * (1.0 + np.sqrt(1.0 + 4.0 * points / np.exp(log_spec)))
+
+    def slope_factor(values):
+        if anchor is None:
+            return values[0]
+        return 1.0 / (anchor[1] * unit * shape(values[-1], anchor[0]))
+
+    def residual(values):
+        return slope_factor(values) * shape(values[-1], current) - inverse
+
+    log_spec = float(np.log(10.0 * np.median(current)))
+    start = (log_spec,) if anchor is not None else (float(np.min(inverse)), log_spec)
+    result = least_squares(residual, start, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+    if not result.success:
+        raise ValueError(f"the gm/ID fit did not converge: {result.message}")
+    return float(slope_factor(result.x)), float(np.exp(result.x[-1]))
+
+
 def inversion_coefficient(p):
     return 0.5 * p.tail_current / p.specific_current
 
@@ -36,10 +82,9 @@ def output_resistance(p):
 
 
 def transconductance(p):
-    """gm of one side, gm/I_D = 2 / (1 + sqrt(1 + 4 IC)) / (n U_T)."""
-    ic = inversion_coefficient(p)
-    weak = 0.5 * p.tail_current / (p.slope_factor * thermal_voltage(p.celsius))
-    return weak * 2.0 / (1.0 + np.sqrt(1.0 + 4.0 * ic))
+    """gm of one side at half the tail current."""
+    current = 0.5 * p.tail_current
+    return current * gm_over_id(p.celsius, p.slope_factor, p.specific_current, current)
 
 
 def gain(p):

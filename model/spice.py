@@ -3,10 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
 NGSPICE_SECONDS = 600
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
 
 
 class SimulationError(Exception):
@@ -73,3 +77,12 @@ def read_figures(text, names):
     if missing:
         raise SimulationError(f"no value printed for {', '.join(missing)}")
     return found
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 2.0k or 0.1467e-3."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise SimulationError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
