@@ -252,8 +252,11 @@ def side_parameters(header_path, folder, celsius, device, count, chain, ports, o
 
     _, current, gm = read_sweep(Path(folder) / sweep_file)
     anchor = (values["device_current"], values["device_gm"] / values["device_current"])
-    slope_factor, specific_current = preamp.fit_inversion(
-        celsius, *fit_window(current, gm, values["device_current"]), anchor=anchor)
+    try:
+        slope_factor, specific_current = preamp.fit_inversion(
+            celsius, *fit_window(current, gm, values["device_current"]), anchor=anchor)
+    except ValueError as error:
+        raise SimulationError(f"pair gm/ID at {celsius:g} C: {error}") from None
     drop = operating["supply_voltage"] - operating["drain_voltage"]
     return {
         "slope_factor": slope_factor,

@@ -55,3 +55,58 @@ def test_output_sign_follows_input():
 def test_output_rejects_nan():
     with pytest.raises(ValueError):
         preamp.output(weak(), [0.0, float("nan")])
+
+
+# gm/ID fit
+
+def synthetic_curve(celsius, slope_factor, specific_current):
+    current = specific_current * np.geomspace(0.01, 0.5, 25)
+    return current, preamp.gm_over_id(celsius, slope_factor, specific_current, current)
+
+
+@pytest.mark.parametrize("celsius", [-40.0, 27.0, 125.0])
+def test_fit_recovers_n_and_ispec(celsius):
+    current, measured = synthetic_curve(celsius, 1.45, 2e-6)
+    slope_factor, specific_current = preamp.fit_inversion(celsius, current, measured)
+    assert slope_factor == pytest.approx(1.45, rel=1e-6)
+    assert specific_current == pytest.approx(2e-6, rel=1e-5)
+
+
+def test_anchored_fit_recovers_n_and_ispec():
+    current, measured = synthetic_curve(27.0, 1.3, 5e-6)
+    anchor = (current[12], measured[12])
+    slope_factor, specific_current = preamp.fit_inversion(27.0, current, measured, anchor=anchor)
+    assert slope_factor == pytest.approx(1.3, rel=1e-6)
+    assert specific_current == pytest.approx(5e-6, rel=1e-5)
+
+
+def test_anchored_fit_passes_through_its_anchor():
+    current, measured = synthetic_curve(27.0, 1.3, 5e-6)
+    anchor = (current[12], 1.01 * measured[12])
+    slope_factor, specific_current = preamp.fit_inversion(27.0, current, measured, anchor=anchor)
+    at_anchor = preamp.gm_over_id(27.0, slope_factor, specific_current, anchor[0])
+    assert at_anchor == pytest.approx(anchor[1], rel=1e-9)
+
+
+def test_gm_over_id_in_weak_inversion_is_one_over_n_ut():
+    value = preamp.gm_over_id(27.0, 1.4, 1.0, 1e-9)
+    assert value == pytest.approx(1 / (1.4 * preamp.thermal_voltage(27.0)), rel=1e-6)
+
+
+def test_fit_rejects_nan():
+    current, measured = synthetic_curve(27.0, 1.3, 5e-6)
+    measured[3] = float("nan")
+    with pytest.raises(ValueError):
+        preamp.fit_inversion(27.0, current, measured)
+
+
+def test_fit_rejects_negative_gm():
+    current, measured = synthetic_curve(27.0, 1.3, 5e-6)
+    measured[3] = -measured[3]
+    with pytest.raises(ValueError):
+        preamp.fit_inversion(27.0, current, measured)
+
+
+def test_fit_needs_three_points():
+    with pytest.raises(ValueError):
+        preamp.fit_inversion(27.0, [1e-7, 2e-7], [30.0, 29.0])
