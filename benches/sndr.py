@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from bench_io import BenchDataError, read_figures, report  # noqa: E402
 from offset import preamp_offsets  # noqa: E402
-from model import blocks, calibration, dac, preamp, sar, spectrum, tracking  # noqa: E402
+from model import blocks, calibration, dac, plate, preamp, sar, spectrum, tracking  # noqa: E402
 from model.spice import compose, simulate  # noqa: E402
 
 BENCHES       = ROOT / "benches"
@@ -27,6 +27,11 @@ SIGNAL_HZ     = 5e3
 LEVEL_DBFS    = -6.0
 DEFAULT_SEED  = 1
 SPECTRUM_FILE = "sndr_spectrum.txt"
+TRANSFER_FILE = "sndr_transfer.txt"
+TRANSFER_MT   = np.linspace(-180.0, 180.0, 721)
+
+# rplate of the drift and top benches, in series with the plate bias
+PLATE_SOURCE_OHM = 1.0
 
 
 @dataclass(frozen=True)
@@ -119,6 +124,25 @@ def figures(parameters, measured, capacitors, mim, vref, seed, points=POINTS):
     }, full["spectrum_dbfs"]
 
 
+def transfer(parameters, measured, capacitors, mim, vref, seed, plate_source, fields=TRANSFER_MT):
+    """Calibrated codes against field through plate, preamp and the seeded DAC, without noise."""
+    positive, negative = dac.sides(capacitors, mim, seed)
+    converter = sar.Converter(positive, negative, vref, measured.comparator_offset)
+    rng = np.random.default_rng([int(seed), 17])
+    shorted = np.full(calibration.CAL_CONVERSIONS, measured.offset_calibrating)
+    word = sar.calibrate(converter, shorted, rng)
+    bias = plate.bridge_bias(parameters.celsius, plate_source, PLATE_SOURCE_OHM)
+    output = preamp.output(parameters, plate.hall_voltage(parameters.celsius, fields, bias))
+    return sar.calibrated(converter, output + measured.offset_running, word, rng)
+
+
+def write_transfer(path, fields, codes, corner=""):
+    lines = [f"# calibrated codes of the model at {corner or 'an unnamed corner'}, no noise",
+             "field_mt code"]
+    lines += [f"{field:8.2f} {code:5d}" for field, code in zip(fields, codes)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_spectrum(path, spectrum_dbfs, points, corner=""):
     frequencies = np.arange(spectrum_dbfs.size) * SAMPLE_RATE / points
     lines = [f"# sndr spectrum of the model at {corner or 'an unnamed corner'}, -6 dBFS sine, "
@@ -142,6 +166,7 @@ def measure():
         netlist = netlist_path.read_text()
         celsius = float(environment["SIGNOFF_TEMP"])
         vref = float(environment["SIGNOFF_VREF"])
+        plate_source = float(environment["SIGNOFF_VPLATE"])
         seed = int(environment.get("SIGNOFF_SEED") or DEFAULT_SEED)
     except (KeyError, ValueError, OSError) as error:
         raise BenchDataError(f"sign-off environment incomplete: {error}") from None
@@ -174,6 +199,11 @@ def measure():
     except ValueError as error:
         raise BenchDataError(f"model: {error}") from None
     write_spectrum(folder / SPECTRUM_FILE, spectrum_dbfs, POINTS, environment.get("SIGNOFF_CORNER", ""))
+    try:
+        codes = transfer(parameters[celsius], measured, capacitors, mim, vref, seed, plate_source)
+    except ValueError as error:
+        raise BenchDataError(f"model: {error}") from None
+    write_transfer(folder / TRANSFER_FILE, TRANSFER_MT, codes, environment.get("SIGNOFF_CORNER", ""))
     values["sample_noise_uvrms"] = 1e6 * sample_noise
     values["comparator_noise_uvrms"] = 1e6 * comparator_noise
     values["comparator_offset_mv"] = 1e3 * comparator_offset

@@ -109,3 +109,21 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BenchDataError):
         sndr.measure()
+
+
+def test_transfer_follows_plate_and_preamp():
+    capacitors = dac.read_capacitors((CASES / "cdac_groups.spice").read_text())
+    parameters = pair(25e3)
+    fields = np.array([-100.0, -20.0, 0.0, 30.0, 120.0])
+    codes = sndr.transfer(parameters, QUIET, capacitors, NOMINAL, VREF, 1, 1.5, fields)
+    bias = sndr.plate.bridge_bias(27.0, 1.5, sndr.PLATE_SOURCE_OHM)
+    expected = np.floor(preamp.output(parameters, sndr.plate.hall_voltage(27.0, fields, bias)) / (VREF / 512))
+    assert np.all(np.abs(codes - np.clip(expected, -512, 511)) <= 2)
+    assert codes[0] < codes[1] < codes[2] <= 0 < codes[3] < codes[4]
+
+
+def test_transfer_file_round_trips(tmp_path):
+    path = tmp_path / "transfer.txt"
+    sndr.write_transfer(path, np.array([-1.0, 1.0]), np.array([-3, 4]))
+    rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert rows == [["field_mt", "code"], ["-1.00", "-3"], ["1.00", "4"]]
