@@ -4,7 +4,6 @@
 
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -158,15 +157,14 @@ def measure():
     except (KeyError, ValueError, OSError) as error:
         raise BenchDataError(f"sign-off environment incomplete: {error}") from None
 
-    started = time.monotonic()
     transistor_slopes = {}
     for celsius in TEMPERATURES:
         header_path = folder / f"sweep_header_{celsius:g}.spice"
         header_path.write_text(header_at(header, celsius))
-        output = simulate(compose(SWEEP_DECK, header_path.resolve(), netlist), f"sweep_{celsius:g}", folder)
+        name = f"sweep_{celsius:g}"
+        output = blocks.require_dc(simulate(compose(SWEEP_DECK, header_path.resolve(), netlist), name, folder), name)
         points = read_points(output, celsius)
         transistor_slopes[celsius] = least_squares_slope(FIELDS_MT, curve_values(points, FIELDS_MT, celsius))
-    sweep_seconds = time.monotonic() - started
 
     parameters = blocks.preamp_parameters(TEMPERATURES, folder, header, netlist)
     missing = [celsius for celsius in TEMPERATURES if celsius not in parameters]
@@ -177,8 +175,6 @@ def measure():
 
     values, model, transistor = figures(model_slopes, transistor_slopes, gains)
     write_table(folder / TABLE_FILE, model, transistor)
-    values["sweep_s"] = sweep_seconds
-    values["blocks_s"] = time.monotonic() - started - sweep_seconds
     return values
 
 

@@ -115,3 +115,13 @@ def test_pair_deck_places_the_device_at_its_operating_point(tmp_path):
 def test_bad_operating_point_fails(name):
     with pytest.raises(SimulationError):
         blocks.read_figures((CASES / name).read_text(), blocks.OPERATING_FIGURES)
+
+
+def test_transient_operating_point_fails():
+    with pytest.raises(SimulationError, match="transient"):
+        blocks.require_dc((CASES / "preamp_op_transient.txt").read_text(), "preamp_op_-20")
+
+
+def test_dc_operating_point_passes():
+    output = (CASES / "preamp_op_garbled.txt").read_text()
+    assert blocks.require_dc(output, "preamp_op_27") == output
