@@ -9,7 +9,7 @@ SEQUENCER := build/sequencer/bethall_sequencer.vvp
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS   := build/gds/bethall_bias.gds build/gds/bethall_preamp.gds
 
-.PHONY: all setup netlists sequencer layout layout-png signoff test plots crossings clean
+.PHONY: all setup netlists sequencer layout layout-png signoff test plots drift-schematic crossings clean
 
 all: netlists sequencer layout
 
@@ -53,13 +53,23 @@ signoff: setup all
 	done; \
 	exit $$status
 
-# Datasheet figures from the typical corner of the last whole sign-off run
+# Datasheet figures from the typical corner of the last whole sign-off run.
+# The schematic drift curve comes from `make drift-schematic`, outside CI.
 PLOT_RUNS := build/signoff/bethall/spec
+SCHEMATIC_DRIFT := build/signoff/bethall.sim.drift_range/spec/drift_range/tt/drift_sweep.txt
 
 plots: setup
 	python3 tools/plots.py --drift $(PLOT_RUNS)/drift/tt/drift_sweep.txt \
 		--drift-range $(PLOT_RUNS)/drift_range/tt/drift_sweep.txt \
-		--top $(PLOT_RUNS)/top/tt/top_codes.txt
+		--drift-schematic $(SCHEMATIC_DRIFT) \
+		--model-drift $(PLOT_RUNS)/model_drift/tt/model_drift.txt \
+		--top $(PLOT_RUNS)/top/tt/top_codes.txt \
+		--sndr $(PLOT_RUNS)/sndr/tt/sndr_spectrum.txt \
+		--sndr-db $$(sed -n 's/^sndr_db = //p' $(PLOT_RUNS)/sndr/tt/command.log) \
+		--transfer $(PLOT_RUNS)/sndr/tt/sndr_transfer.txt
+
+drift-schematic: all
+	signoff sim signoff/bethall.toml drift_range --corner tt --schematic --samples 0
 
 # Crossing corners, outside CI: one bench at a time at every crossing corner,
 # logged under build/crossings, nominal only (BENCHES=drift settle ... narrows the set)
