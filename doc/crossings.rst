@@ -162,3 +162,40 @@ Every decision is on the right side, and the slowest is 22.6 ns at sf,
 fs, 1.98 V and 1.62 V, 125 C (123.6 and 123.1 uV). The offset bench carries
 each corner's own estimate into its conversions, where it is 0.26 LSB at
 fast, and the shortfall stands in signoff/pending.
+
+5. Model
+========
+
+The sndr and model_drift benches feed the model from block simulations at
+the corner, so they ran at every crossing too, on 2026-12-21 with
+``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``. The
+sndr bench converts a -6 dBFS sine at the corner's own temperature (limit
+40 dB), and the model_drift bench compares the model's drift curve with the
+transistors at nine temperatures (limit 0.5 %). Like the drift bench, it
+sweeps the temperature itself, so the 125 C crossings repeat the -40 C
+figures. The rows tt, slow and fast are from the whole run of 2026-12-21.
+
+======================= ========== ========== ============
+Corner                  SNDR       ENOB       Model drift
+                        (dB)       (bits)     error (%)
+======================= ========== ========== ============
+tt                      50.41      8.08       0.071
+slow                    48.50      7.76       0.087
+fast                    49.10      7.86       0.062
+ss_162_m40              48.24      7.72       0.083
+ff_162_125              48.86      7.82       0.089
+ss_162_m40_rclow        47.88      7.66       0.079
+ff_162_125_rchigh       49.38      7.91       0.092
+sf_162_m40              49.02      7.85       0.091
+sf_162_125              49.05      7.85       0.091
+sf_198_m40              49.64      7.95       0.067
+sf_198_125              49.76      7.97       0.067
+fs_162_m40              48.34      7.74       0.074
+fs_162_125              48.24      7.72       0.074
+fs_198_m40              49.60      7.95       0.061
+fs_198_125              49.56      7.94       0.061
+======================= ========== ========== ============
+
+Both hold at every crossing. The lowest SNDR is 47.9 dB at ss with low
+passives, where the pair's compression at -40 C sets it, and the settle
+memory of the hot crossing with high passives (681 ppm) costs under 0.1 dB.

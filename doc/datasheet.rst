@@ -1,6 +1,6 @@
-================
+=================
 bethall datasheet
-================
+=================
 
 1. Description
 ==============
@@ -16,17 +16,37 @@ sequencer complete the converter. After enable, the sequencer shorts the
 preamp input, averages eight conversions into an offset word and subtracts it
 from every later code.
 
-The core, the bias generator and the preamp, is drawn (section 7), and every
+The core, the bias generator and the preamp, is drawn (section 12), and every
 transistor-level figure in this datasheet simulates its extracted netlist
 (capacitance only) with the schematics of the DAC and the comparator, the
-kit's models and estimated wire loads between the blocks. The offset figures
-come from the calibration model fed by transistor DC mismatch runs of the
-same netlists. Each figure names its run.
+kit's models and estimated wire loads between the blocks. The offset and
+SNDR figures come from the behavioural model (section 10), fed by transistor
+runs of the same netlists in the same run. Each figure names its run.
 
-2. Operation
+2. Ports
+========
+
+The channel has these ports.
+
+================ ========= ================ ==========================================
+Port             Direction Level            Function
+================ ========= ================ ==========================================
+VDD, VSS         supply    1.62 to 1.98 V   analog and logic supply
+EN               input     CMOS             high starts bias, wait, calibration and
+                                            conversion, low resets and powers down
+CLK              input     CMOS, 2 MHz      conversion clock
+VREF             input     0.25 V           DAC reference, VSS is the low reference
+HALL_P, HALL_N   input     about 0.75 V     plate sense terminals
+CODE[9:0]        output    CMOS             calibrated two's complement code,
+                                            1 LSB = 0.488 mV at the converter
+VALID            output    CMOS             one-clock strobe with each new code
+READY            output    CMOS             high once the offset word is valid
+================ ========= ================ ==========================================
+
+3. Operation
 ============
 
-2.1 Enable and calibration
+3.1 Enable and calibration
 --------------------------
 
 EN low resets every register of the sequencer and powers the bias generator
@@ -49,28 +69,74 @@ Eight calibration conversions            104      52.0 us
 First calibrated conversion              13       6.5 us
 ======================================== ======== ========
 
-2.2 Conversion
+The logic bench checks these events, counted in rising clock edges from the
+first edge with EN high. The times hold for EN rising 250 ns before an
+edge, as in the top bench.
+
+================================ ============ ==============
+Event                            Rising edge  Time after EN
+================================ ============ ==============
+BIAS_EN high                     2            0.75 us
+First sample (TRACK low)         44           21.75 us
+READY high, CAL low              145          72.25 us
+First VALID and CODE             158          78.75 us
+Later codes                      every 13     every 6.5 us
+================================ ============ ==============
+
+3.2 Conversion
 --------------
 
 A conversion takes 13 clocks. The top plates open on the falling edge of the
 last tracking clock, and the bottom plates leave the preamp outputs on the next
-rising edge. The first comparison gives the sign. For each of the nine
-following bits one binary group of the lower side is lifted from VSS to VREF,
-on the rising edge, and the comparator is strobed in the low half of the clock.
-The code is written on the 11th clock, which also starts tracking, so the
-preamp output has 1.25 us to settle onto the DAC before the next sample.
+rising edge, which also strobes the sign. For each of the nine following bits
+one binary group of the lower side is lifted from VSS to VREF on the rising
+edge, and the comparator is strobed in the low half of the clock. The 11th
+edge writes the code (or adds to the calibration sum), pulses VALID for one
+clock and starts tracking, so the preamp output has 1.25 us to settle onto
+the DAC before the next sample. The 13th edge arms the top plates, which open
+on its falling edge.
 
-3. Characteristics
+3.3 Sequencer registers
+-----------------------
+
+The sequencer holds these registers. EN low clears them all asynchronously,
+and none has an initial value in the RTL.
+
+======================== ====== ======== ===========================================
+Register                 Bits   Reset    Function
+======================== ====== ======== ===========================================
+en_meta, en_sync         1, 1   0        EN synchroniser, en_sync drives BIAS_EN
+state                    2      IDLE     IDLE, WAIT, CONVERT, the unused code
+                                         returns to IDLE
+wait_count               6      0        bias wait
+phase                    4      0        clock within a conversion
+cal_count                4      0        calibration conversions
+decisions                9      0        SAR bits 9 to 1
+compare                  1      0        strobe enable, STROBE = compare and not CLK
+top_armed, top_open      1, 1   0        top-plate switch, top_open on the falling
+                                         edge, SAMPLE_B = both
+offset_sum               13     0        offset word, sum of eight codes
+track                    1      1        bottom plates on the preamp
+up_p, up_n               9, 9   0        DAC groups lifted to VREF
+cal                      1      1        preamp input shorted
+code                     10     0        calibrated code
+valid, ready             1, 1   0        code strobe, offset word valid
+======================== ====== ======== ===========================================
+
+4. Characteristics
 ==================
 
 The table gives the figures of the specification and the project's own rows
 at the three sign-off corners. The typical corner is tt, 1.8 V, 27 C. The
 slow corner is ss, 1.62 V, -40 C with high resistor and capacitor values, and
-the fast corner is ff, 1.98 V, 125 C with low values. The drift bench sweeps
--40, 27 and 125 C inside each corner. Every figure is from the whole run of
-``.ci/run`` on a clean clone on 2026-12-21. The transistor figures simulate
-the extracted core with the schematics of the DAC and the comparator, and the
-offset figures come from the calibration model fed by those netlists.
+the fast corner is ff, 1.98 V, 125 C with low values. The drift benches sweep
+the temperature inside each corner. Every figure is from the whole run of
+``.ci/run`` on a clean clone on 2026-12-21. The transistor figures simulate the
+extracted core with the schematics of the DAC and the comparator. The offset,
+sndr and model_drift figures come from the model fed by those netlists, the
+logic figures from Icarus and the slack from the OpenROAD flow of the
+sequencer, which time the slow and fast libraries in one run at no corner of
+their own.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +183,7 @@ offset figures come from the calibration model fed by those netlists.
      - 0.20
      - -1.37
      - -0.20
-   * - power (without the sequencer)
+   * - power (transistors, without the sequencer)
      - power_uw (uW)
      - at most 400 at tt
      - 213.8
@@ -159,32 +225,86 @@ offset figures come from the calibration model fed by those netlists.
      - 8.6
      - 20.8
      - 4.8
+   * - sndr (model)
+     - sndr_db (dB)
+     - at least 40
+     - 50.41
+     - 48.50
+     - 49.10
+   * - model_drift (model)
+     - error_pct (%)
+     - at most 0.5
+     - 0.071
+     - 0.087
+     - 0.062
+   * - logic_bench, logic_reset (Icarus)
+     - failures, unknown_outputs
+     - 0, 0
+     - 0, 0
+     -
+     -
+   * - setup_slack, hold_slack (flow)
+     - slack (ns), slow and fast libraries
+     - at least 0
+     - 0.153, 0.157
+     -
+     -
+   * - route (flow)
+     - route_violations
+     - 0
+     - 0
+     -
+     -
 
 The rows startup_release and a1_gain take the worst of 1.62 and 1.98 V and
 of -40 and 125 C at each corner. At tt the stretch rows read 0.64 % for the
 drift from -40 to 125 C in 5 C steps (drift_range) and 1.92 % for the worst of
 ten mismatch samples of the drift bench (drift_mismatch). The top bench reads
 +256, -257 and -1 at +75, -75 and 0 mT at tt, +253, -252 and 0 at slow, and
-+255, -256 and 0 at fast. The sndr and model_drift rows need the rest of the
-behavioural model, and the logic and flow rows need the logic bench and the
-flow. None of these is built yet.
++255, -256 and 0 at fast, against +256, -256 and 0.
 
-4. Sensitivity over temperature
+5. Sensitivity over temperature
 ===============================
 
 The sensitivity is the least-squares slope of the differential preamp output
-over five fields. Over plus and minus 75 mT the preamp's tanh compression is
+over five fields. Over plus and minus 75 mT the preamp's compression is
 small, over the full plus and minus 150 mT it is larger, and the tail current
 is shaped for the middle of the two, so both spans stay inside 2 %. Figure 1
-shows the half span every 5 C (drift_range bench) and the full span at the
-judged temperatures (drift bench).
+shows the half span every 5 C on the extracted core (drift_range bench) and
+on the schematic, the full span at the judged temperatures (drift bench),
+and the model's curve at the nine temperatures of the model_drift bench.
 
 .. figure:: figures/drift.png
 
-   Figure 1. Sensitivity change against 27 C, drift and drift_range benches,
-   tt, extracted core, whole run of 2026-12-21.
+   Figure 1. Sensitivity change against 27 C at tt. Extracted core and model
+   from the whole run of 2026-12-21 (drift, drift_range and model_drift
+   benches), schematic from ``make drift-schematic`` on 2026-12-21.
 
-5. Start-up and first codes
+The model_drift bench computes the same slope from the model's equations
+and compares S(T)/S(27 C) with the transistors at each temperature. The
+table gives the two at tt, from the whole run.
+
+==================== ============= ============= ============
+Temperature (C)      Transistors   Model         Difference
+==================== ============= ============= ============
+-40                  1.0008        1.0003        -0.055 %
+-20                  1.0001        0.9995        -0.056 %
+0                    0.9951        0.9949        -0.019 %
+27                   1.0000        1.0000        +0.000 %
+45                   1.0013        1.0014        +0.011 %
+65                   0.9961        0.9963        +0.024 %
+85                   0.9995        0.9999        +0.036 %
+105                  1.0064        1.0069        +0.050 %
+125                  0.9955        0.9962        +0.071 %
+==================== ============= ============= ============
+
+The worst difference is 0.071 % at tt, 0.087 % at slow and 0.062 % at
+fast, against 0.5 %. On the schematic the drift reads 0.72 % at tt against
+0.45 % on the extracted core, and the model follows whichever netlist it is
+fed (0.074 % on the schematic at tt, run once outside CI with
+``signoff sim signoff/bethall.toml model_drift --corner tt --schematic``).
+
+6. Transfer and first codes
 ===========================
 
 Figure 2 shows the top bench at tt. The field is +75 mT through calibration
@@ -196,7 +316,49 @@ starts to track. The codes are +256, -257 and -1 LSB against +256, -256 and 0.
    Figure 2. EN, READY, VALID and the codes, top bench, tt, extracted core,
    whole run of 2026-12-21.
 
-6. Offset calibration
+Figure 3 sets the three transistor codes on the model's transfer at tt,
+from plus to minus 180 mT through the plate, the preamp's large-signal law,
+the seeded DAC and the calibration, without noise. The model reads +255 and
+-256 at plus and minus 75 mT. The code saturates at 511 and -512 without
+wrapping, which the logic bench also checks.
+
+.. figure:: figures/transfer.png
+
+   Figure 3. Calibrated code against field, model (sndr bench) and
+   transistors (top bench), tt, extracted core, whole run of 2026-12-21.
+
+7. Dynamic performance
+======================
+
+The sndr bench runs a -6 dBFS sine at 4995.5 Hz, 133 cycles in 4096 points
+at 153.8 kS/s, through the model at the corner's temperature. The sine is
+set at the preamp input for -6 dBFS at the preamp's small-signal gain, so
+its compression shows as distortion. The table gives the SNDR and its parts.
+
+=================================== ========= ========= =========
+Figure                              tt        slow      fast
+=================================== ========= ========= =========
+sndr_db (dB, limit 40)              50.41     48.50     49.10
+enob (bits)                         8.08      7.76      7.86
+snr_db (dB)                         51.52     51.06     49.20
+thd_db (dB)                         -56.89    -52.02    -65.71
+SNDR without noise (dB)             53.21     50.42     55.54
+SNDR with matched DAC (dB)          50.47     48.55     49.15
+preamp gain                         11.43     10.78     15.19
+noise held by a sample (LSB rms)    0.34      0.39      0.48
+comparator noise (LSB rms)          0.15      0.10      0.26
+settle memory (ppm)                 12        179       30
+=================================== ========= ========= =========
+
+The slow corner is limited by the pair's compression at -40 C and the fast
+corner by noise. The DAC's mismatch costs under 0.1 dB at every corner.
+
+.. figure:: figures/sndr_spectrum.png
+
+   Figure 4. Spectrum of the -6 dBFS sine, model (sndr bench), tt, fed by the
+   extracted core, whole run of 2026-12-21.
+
+8. Offset calibration
 =====================
 
 The offset bench draws 30 mismatch samples at each corner. For each sample it
@@ -241,10 +403,126 @@ which is the residual of a word taken at 27 C and read at -40 and 125 C.
 The figures are from the offset bench in the whole run of 2026-12-21.
 
 The stale offset shows why a new enable is needed after a large change of
-die temperature (section 9).
+die temperature (section 14).
 
-7. Layout
-=========
+9. Power
+========
+
+The top bench measures the transistor circuit from VDD and VREF while
+converting. The sequencer runs in cosimulation and draws no current there,
+so its power comes from the flow bench, which reports the routed sequencer at
+the slow and fast libraries with DOUT toggling every other clock. The table
+adds the larger of the two.
+
+======================================== ==============
+Part                                     Power (uW)
+======================================== ==============
+Transistor circuit, tt, 1.8 V, 27 C      213.8
+Sequencer, fast library (1.95 V, -40 C)  17.2
+Sequencer, slow library (1.60 V, 100 C)  14.8
+Channel, at most                         231.0
+======================================== ==============
+
+The limit is 400 uW at tt and 27 C.
+
+10. Behavioural model
+=====================
+
+The model in model/ is Python with numpy and scipy, one module a block. Its
+parameters come from block simulations that the sndr and model_drift benches
+make in the same run at the same corner through the sign-off header and
+netlist, one ngspice run a deck. No parameter is typed in or cached. The
+table gives each part and the source of its parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+     - Parameters from
+   * - plate (plate.py)
+     - V_H = S27 m(T)/m(27 C) B, m(T) = 1 - 0.3431 ((T + 40)/180)^2
+     - the plate's bench model, benches/hall_plate.spice
+   * - tail current (blocks.py)
+     - the preamp's own supply current at zero field
+     - operating point of the generator, the preamp and its DAC load at
+       each temperature
+   * - preamp gain (preamp.py)
+     - A = gm (R_L parallel r_o), gm/I_D = 2/(1 + sqrt(1 + 4 IC))/(n U_T)
+     - n and I_spec fitted to a gm/I_D sweep of one pair device, copied from
+       the simulated netlist and held at the pair's voltages, at each
+       temperature; R_L from an operating point of the load segments; g_ds
+       at the pair's operating point
+   * - compression (preamp.py)
+     - the two sides share the tail and differ by V_in/(n U_T) in pinch-off
+       voltage, tanh in weak inversion
+     - as above
+   * - held noise (tracking.py)
+     - preamp output noise with the DAC in track, and 2 kT/C of the top
+       plates
+     - .noise of the preamp into its DAC (a .noise estimate), the DAC's
+       capacitance
+   * - DAC (dac.py)
+     - C = Ca (W + dW)(L + dW) m a group, sigma = A/sqrt(area)
+     - W, L and m of every capacitor of bethall_cdac read from the netlist,
+       Ca, dW and the matching coefficient from the kit's capacitor models
+       at the corner
+   * - conversion (sar.py)
+     - monotonic SAR, sign first, then one group of the lower side a bit
+     - the RTL's code assembly
+   * - comparator (sar.py)
+     - offset and noise drawn for every decision
+     - transient bisection and the .noise estimate of the comparator input
+       bench
+   * - settling (tracking.py)
+     - the sample keeps error/step of the previous one
+     - the settle bench at the corner
+   * - calibration (calibration.py)
+     - sum of eight codes, three fractional bits, rounding, saturation
+     - the RTL, bit for bit
+
+The model's gain at each temperature is computed from these equations, not
+taken from the pair's simulated gain, so model_drift compares the equations
+with the transistors. The decks of the model hold IBIAS with a nodeset and
+fail any run whose operating point fell back to ngspice's transient op
+(doc/notes/model_drift_transient_op.rst). The fitted slope factor at the
+pair's operating point is 1.52 to 1.54 and the fitted inversion coefficient
+0.03 to 0.06, while the drift bench's printed pair_ic_125c assumes the
+kit's weak-inversion slope factor of 1.37 and reads 0.16.
+
+11. Sequencer verification and flow
+===================================
+
+The logic bench (benches/logic.sh) runs a self-checking SystemVerilog
+testbench in Icarus around a behavioural channel with a real-valued input,
+the DAC's binary weights and a comparator decision. It checks every code
+against a calibrated value computed in the testbench over fields across and
+beyond the range, calibration with large positive and negative offsets,
+saturation at both ends, the first code's timing, VALID and READY, and EN
+dropped in every state and at several phases. A reset test starts every
+register at X with EN low and counts the outputs still unknown. The flow
+bench (benches/flow.sh) runs the stock OpenROAD flow of the kit's sky130hd
+platform on the sequencer with the slow and fast libraries, a 5 % derate and
+the 2 MHz clock. The table gives their figures in the whole run of
+2026-12-21.
+
+=================================== ==========================
+Figure                              Value
+=================================== ==========================
+Failed checks (limit 0)             0, 1199 codes in 16 runs
+Outputs unknown after reset         0
+Setup slack, worst                  0.153 ns (fast library)
+Hold slack, worst                   0.157 ns (fast library)
+Routing and antenna violations      0
+Sequencer power                     17.2 uW (fast), 14.8 uW (slow)
+=================================== ==========================
+
+The worst setup path is the strobe gate's own check, which holds CLK at
+the gate against COMPARE so that STROBE cannot glitch at the sampling edge
+(doc/notes/flow_strobe_gate_check.rst).
+
+12. Layout
+==========
 
 bethall_bias and bethall_preamp are drawn by layout/bethall_core.tcl, one
 Magic script that places the kit's device generators and its pnp and npn
@@ -260,7 +538,7 @@ series, because the kit's model adds about 520 Ohm to each segment.
 
 .. figure:: figures/core_layout.png
 
-   Figure 3. bethall_bias (left) and bethall_preamp (right), drawn by
+   Figure 5. bethall_bias (left) and bethall_preamp (right), drawn by
    layout/bethall_core.tcl, picture by tools/layout_png.py.
 
 signoff/core.toml checks both cells. They are clean in the kit's KLayout
@@ -277,30 +555,47 @@ core_gain (limit 10.8 to 12.0)  11.42       11.33       11.46
 
 The generator takes 67,842 um2 and the preamp 47,437 um2.
 
-8. Crossings
-============
+13. Crossings
+=============
 
 Each block's shortest benches were run once outside CI at twelve crossing
 corners that the three sign-off corners do not reach (slow and cold at low
 supply, fast and hot at low supply, passives against transistors, and sf and
 fs at both supply and both temperature ends). doc/crossings.rst holds every
-figure. Two figures miss there and stand in signoff/pending: A1's loop gain
-is 67.5 dB at fs and 125 C against 70 dB, and the settle error is 0.685 LSB
-at ff, 1.62 V, 125 C with high passives against 0.5 LSB.
+figure. The table gives the worst figure over the twelve crossings.
 
-9. Limitations
-==============
+=============== ============================ ============ ======== ===================
+Bench           Figure                       Limit        Worst    Corner
+=============== ============================ ============ ======== ===================
+startup         settle_us (us)               20           14.13    ff_162_125_rchigh
+stability       phase_margin_deg (deg)       45           49.8     ff_162_125
+stability       startup_node_mv (mV)         50           35.8     fs_198_m40
+stability       loop_gain_core_db (dB)       70           67.5     fs_162_125
+drift           sens_error_pct (%)           2            1.31     ff_162_125_rchigh
+drift           sens_error_fullscale_pct (%) 2            1.82     ss_162_m40_rclow
+settle          settle_error_lsb (LSB)       0.5          0.685    ff_162_125_rchigh
+noise           vn_uvrms (uVrms)             10           2.40     ff_162_125_rchigh
+comparator      decision_ns (ns)             50           22.55    sf_162_m40
+sndr            sndr_db (dB, model)          40           47.88    ss_162_m40_rclow
+model_drift     error_pct (%, model)         0.5          0.092    ff_162_125_rchigh
+=============== ============================ ============ ======== ===================
+
+Two figures miss there and stand in signoff/pending: A1's loop gain is
+67.5 dB at fs and 125 C against the project's 70 dB, and the settle error is
+0.685 LSB at ff, 1.62 V, 125 C with high passives against 0.5 LSB.
+
+14. Limitations
+===============
 
 The offset word is taken at one temperature. The preamp gain moves by about a
 third from 27 to 125 C, so an offset calibrated at 27 C grows again as the die
-warms, by up to the stale offset of section 6. A new enable is needed after a
+warms, by up to the stale offset of section 8. A new enable is needed after a
 large change of die temperature.
 
-The power figure is the transistor circuit from VDD and VREF. The sequencer
-runs in cosimulation and draws no current there, and its power from the flow
-is not added yet.
+The sequencer's power is the flow's estimate at the slow and fast libraries
+with an assumed activity, added to the transistor circuit's figure.
 
-Items not met or not built are listed in signoff/pending.
+Items not met stand in signoff/pending with their figures.
 
 The figures of this datasheet are drawn by ``make plots`` (tools/plots.py)
 from the typical-corner files of the last whole sign-off run, and the layout

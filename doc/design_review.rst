@@ -8,9 +8,9 @@ case, and the plan was fixed before any circuit was drawn. A second reading of
 the plan added case S1. The first transistor cut was then read and run at the
 locked corners and at crossings outside them (R10 to R13), and the revised
 plan was read once more (R14 to R18). Cases found while repairing these are
-entered as B1 and L1. The table gives the failing case, its severity, the fix
-and the bench or run that covers it. Where the covering part is not built yet,
-it is named and the part stands in signoff/pending.
+entered as B1 and L1, and those found while building the model and
+the flow as M1 and F1. The table gives the failing case, its severity, the fix
+and the bench or run that covers it. Every covering bench is built and runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,8 @@ it is named and the part stands in signoff/pending.
      - Sensitivity is the slope over plus and minus 75 mT, the tail target
        comes from the sized pair's simulated slope, the full-scale slope is
        printed and the model carries the same tanh.
-     - drift bench (row drift), the model_drift row (not built yet)
+     - drift bench (row drift), model_drift bench (row model_drift), whose
+       model slope is taken over the same five fields
    * - R2
      - The gain formula omits moderate inversion and output resistance, so the
        transistors read 3 to 6 % low at 125 C and the hot knee would be sized
@@ -38,7 +39,7 @@ it is named and the part stands in signoff/pending.
      - Inversion coefficient under 0.03 at 125 C, Early voltage of 20 V or
        more, tail target from simulation.
      - drift bench (rows drift and drift_fullscale, printed pair_ic_125c),
-       the model_drift row (not built yet)
+       model_drift bench (row model_drift)
    * - R3
      - A knee set by a MOS threshold moves the sensitivity by -5.5 % or +9.5 %
        at the slow and fast corners.
@@ -70,8 +71,8 @@ it is named and the part stands in signoff/pending.
      - EN low resets every register asynchronously, released through a
        two-flop synchroniser, every state decodes back to reset, and EN must
        be low while VDD ramps.
-     - startup bench (supply ramp with EN low, then high), logic reset test
-       (not built yet, listed)
+     - startup bench (supply ramp with EN low, then high), logic bench
+       (row logic_reset, every register started at X)
    * - R7
      - Two tracking clocks give 5.2 time constants at slow against the 7.6
        that 11 bits need.
@@ -85,7 +86,8 @@ it is named and the part stands in signoff/pending.
      - minor
      - The flow's power estimate of the sequencer is printed beside the
        transistor figure, and the output mirrors run at a quarter of ITAIL.
-     - top bench (power row), flow bench (not built yet, listed)
+     - top bench (power row), flow bench (printed power_uw, added in the
+       datasheet)
    * - R9
      - With switching between VREF and VSS, 512 units a side step by
        0.98 mV, which is 9 bits.
@@ -146,7 +148,8 @@ it is named and the part stands in signoff/pending.
      - serious
      - n and I_spec fitted at each temperature, and the preamp's own tail
        current.
-     - model_drift row (not built yet, listed)
+     - model_drift bench (row model_drift), which fits n and I_spec from a
+       gm/I_D sweep of one pair device at each of nine temperatures
    * - R15
      - Halving R_L and doubling the tail with the same pair doubles its
        inversion coefficient, so A falls about 7 % and the drift moves
@@ -164,14 +167,15 @@ it is named and the part stands in signoff/pending.
        restarts tracking at the write clock through the kit buffers with the
        sequencer's timing and a field step to +150 mT, and reads the output
        where the top-plate control starts to rise.
-     - settle bench (row settle)
+     - settle bench (row settle), sndr bench (its error enters the model as
+       a memory term)
    * - R17
      - A comparator noise figure from a transient is zero in ngspice.
      - minor
      - The comparator input bench integrates the .noise of the input stage at
        its integration operating point over 1/(2 t_int), and finds the offset
        by transient bisection.
-     - comparator and comparator_input benches, offset bench
+     - comparator and comparator_input benches, offset and sndr benches
    * - R18
      - One millivolt between the preamp's weak-inversion tail diode and sink
        moves the drift by about 0.8 %.
@@ -200,3 +204,19 @@ it is named and the part stands in signoff/pending.
      - Segments of up to 130 um, which keep every resistor 0.6 to 0.9 %
        high, alike for the loads and the generator.
      - drift bench on the extracted core (row drift)
+   * - M1
+     - At ff and -20 C every DC method failed and ngspice fell back to its
+       transient op, whose 10 us ramp left the tail 3.1 % high while IBIAS
+       moved by only 17 uV, inside the drift scripts' guard.
+     - minor
+     - The model's decks carry a nodeset on IBIAS, and the model's scripts
+       fail any run whose operating point came from the transient fallback.
+     - model_drift and sndr benches
+   * - F1
+     - The hold check of the strobe gate (STROBE = compare and not CLK)
+       compared the wrong clock edges, and a multicycle that mended it was
+       dropped by the flow when it read its own SDC back.
+     - minor
+     - The gate check constrains CLK at the gate with a setup data check
+       against COMPARE, which OpenSTA pairs on the same edge.
+     - flow bench (rows setup_slack and hold_slack)

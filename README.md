@@ -42,18 +42,20 @@ sections 1.2 and 1.3.
 Every row of the specification is listed with the bench that made its
 figure. The core (bethall_bias and bethall_preamp) is drawn, and every
 transistor bench simulates its extracted netlist (capacitance only) with the
-schematics of the DAC and the comparator. The offset row comes from the
-calibration model fed by transistor DC mismatch runs of the same netlists.
-Rows that are not met or not built stand in [signoff/pending](signoff/pending)
-with their reason, and the sign-off verdict of signoff/bethall.toml is
-SIGNOFF OPEN. signoff/core.toml, which checks the drawn core, ends in SIGNOFF
-PASS.
+schematics of the DAC and the comparator. The offset, sndr and model_drift
+rows come from the behavioural model in model/, fed by transistor runs of the
+same netlists at the same corner. Both configurations end in SIGNOFF PASS:
+signoff/bethall.toml, which holds every row of the specification, and
+signoff/core.toml, which checks the drawn core. Figures that miss a target of
+the plan or a project row at a crossing outside CI stand in
+[signoff/pending](signoff/pending).
 
 The figures below are from the whole run of `.ci/run` on a clean clone on
 2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
-signoff/core.toml`). The typical corner tt is tt, 1.8 V and 27 C. The slow
-corner is ss, 1.62 V and -40 C with high resistors and capacitors, and the
-fast corner is ff, 1.98 V and 125 C with low resistors and capacitors.
+signoff/core.toml`, 21 minutes on 8 cores). The typical corner tt is tt, 1.8 V
+and 27 C. The slow corner is ss, 1.62 V and -40 C with high resistors and
+capacitors, and the fast corner is ff, 1.98 V and 125 C with low resistors
+and capacitors.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -67,7 +69,7 @@ fast corner is ff, 1.98 V and 125 C with low resistors and capacitors.
 | first_code | first_code_us (us) | at most 100 | 78.75 | 78.75 | 78.75 | top bench, extracted core |
 | function_tt | gain_error_pct (%) | -5 to 5, tt only | 0.20 | | | top bench, extracted core |
 | function | gain_error_pct (%) | -10 to 10 | 0.20 | -1.37 | -0.20 | top bench, extracted core |
-| power | power_uw (uW) | at most 400, tt only | 213.8 | | | top bench, extracted core, without the sequencer |
+| power | power_uw (uW) | at most 400, tt only | 213.8 | | | top bench, extracted core, without the sequencer (231.0 with the flow's 17.2 for the sequencer) |
 | stability | phase_margin_deg (deg) | at least 45 | 60.8 | 66.2 | 47.2 | stability bench, extracted core |
 | startup | settle_us (us) | at most 20 | 4.60 | 6.99 | 6.28 | startup bench, extracted core |
 | startup_release (project) | startup_node_mv (mV), 1.62 and 1.98 V, -40 and 125 C | at most 50 | 31.5 | 31.4 | 31.2 | stability bench, extracted core |
@@ -75,17 +77,22 @@ fast corner is ff, 1.98 V and 125 C with low resistors and capacitors.
 | settle (project) | settle_error_lsb (LSB) | at most 0.5 | 0.012 | 0.18 | 0.031 | settle bench, extracted core |
 | comparator_decision (project) | decision_ns (ns) | at most 50 | 8.6 | 20.8 | 4.8 | comparator bench, schematic |
 | core_gain (core.toml) | preamp gain at 27 C | 10.8 to 12.0 | 11.42 | 11.33 | 11.46 | core_gain bench, extracted core |
-| sndr | sndr_db (dB) | at least 40 | not built | | | model, pending |
-| model_drift | error_pct (%) | at most 0.5 | not built | | | model, pending |
-| logic_bench, logic_reset | failures, unknown_outputs | 0 | not built | | | Icarus, pending |
-| setup_slack, hold_slack, route | slack (ns), violations | at least 0, 0 | not built | | | OpenROAD flow, pending |
+| sndr | sndr_db (dB) | at least 40 | 50.41 | 48.50 | 49.10 | sndr bench, model fed by the extracted core |
+| model_drift | error_pct (%) | at most 0.5 | 0.071 | 0.087 | 0.062 | model_drift bench, model against the extracted core |
+| logic_bench, logic_reset | failures, unknown_outputs | 0, 0 | 0, 0 | | | logic bench, Icarus |
+| setup_slack, hold_slack | slack (ns), slow and fast libraries, 5 % derate | at least 0 | 0.153, 0.157 | | | flow bench, OpenROAD, routed |
+| route | route_violations | 0 | 0 | | | flow bench, OpenROAD |
 
 The top bench also prints the codes at +75, -75 and 0 mT, which should read
 +256, -256 and 0. They read +256, -257 and -1 at tt, +253, -252 and 0 at
 slow, and +255, -256 and 0 at fast. Two figures miss at crossing corners
 outside CI and stand in signoff/pending: A1's loop gain at fs and 125 C, and
 the settle error at ff, 1.62 V, 125 C with high passives (doc/crossings.rst).
-The datasheet is doc/datasheet.rst.
+Four planted faults are caught in the same run: a start-up sense device in
+the generator (row startup_release), a DAC group with 48 units instead of 64
+(row sndr), a calibration sum that drops its last conversion (row
+logic_bench) and a pnp unit wired to the wrong emitter in the layout (LVS of
+signoff/core.toml). The datasheet is doc/datasheet.rst.
 
 ## Layout
 
@@ -125,8 +132,9 @@ so a new enable is needed after a large change of die temperature.
 | spice/ | bethall_analog, the level above the leaf cells with drivers and wire loads |
 | layout/ | bethall_core.tcl, the Magic script that draws bethall_bias and bethall_preamp |
 | rtl/ | bethall_sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the plate model, the offset bench, the post scripts and the crossing corners |
-| model/ | behavioural model of the channel (so far the calibration arithmetic) |
+| flow/ | OpenROAD-flow-scripts set-up and constraints of the sequencer |
+| benches/ | ngspice testbenches, the plate model, the model's command benches (offset, sndr, model_drift), the logic bench, the flow script, the post scripts and the crossing corners |
+| model/ | behavioural model of the channel: plate, preamp, block simulations, DAC, SAR, tracking, spectrum, calibration |
 | signoff/ | sign-off configurations (bethall.toml, core.toml), locked limits and the pending list |
 | doc/ | datasheet, crossing record, design review and design notes |
 | tests/ | pytest tests of the model and the post scripts, planted faults |
@@ -136,7 +144,8 @@ so a new enable is needed after a large change of die temperature.
 
 The project needs the sign-off command `signoff`, which is installed on the
 design machines, together with ngspice, xschem, Icarus Verilog, Magic,
-KLayout, Netgen and the SKY130 kit under `$PDK_ROOT`. The last line of a
+KLayout, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
@@ -154,3 +163,6 @@ extraction. While designing, one bench runs at one corner with
 `signoff sim signoff/bethall.toml BENCH --corner tt`, and
 `make crossings BENCHES="..."` runs benches at the crossing corners of
 benches/crossings.toml, outside CI.
+`make logic` and `make flow` run the sequencer's testbench and its OpenROAD
+flow alone, and `make plots` draws the datasheet figures from the last whole
+run, with the schematic drift curve from `make drift-schematic`.
