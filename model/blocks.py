@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from model import preamp
-from model.spice import SimulationError, compose, header_at, read_figures, simulate, spice_number
+from model.spice import (SimulationError, compose, header_at, logical_lines, read_figures, simulate,
+                         spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 OPERATING_DECK = ROOT / "benches" / "preamp_op.sp"
@@ -63,19 +64,10 @@ def read_cell(netlist_path, cell):
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
 
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     ports = None
     instances = []
-    for line in lines:
+    for line in logical_lines(path.read_text()):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             ports = tuple(word.lower() for word in words[2:] if "=" not in word)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import SimulationError
+from model.spice import SimulationError, logical_lines
 
 CELL = "bethall_cdac"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -131,21 +131,6 @@ def mismatch_sigma(capacitor, mim):
 # Netlist
 # ----------------------------------------------------------------------------
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SimulationError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def _number(text, name, instance):
     try:
         value = float(text)
@@ -160,7 +145,7 @@ def read_capacitors(netlist, cell=CELL):
     """Every cap_mim_m3_1 instance of the cell, with its bottom-plate net."""
     body = None
     capacitors = []
-    for line in _logical_lines(netlist):
+    for line in logical_lines(netlist):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:

@@ -58,6 +58,22 @@ def simulate(text, name, folder):
     return output
 
 
+def logical_lines(text):
+    """Netlist lines with continuations joined, blank and comment lines left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SimulationError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_figures(text, names):
     """Values printed as 'name = number' for each of the names."""
     found = {}
