@@ -1,6 +1,6 @@
 bethall_bias loop stability
 * ----------------------------------------------------------------------------
-* stability.sp    Phase margin of every bethall_bias feedback loop
+* stability.sp    Phase margin and step overshoot of bethall_bias loops
 * ----------------------------------------------------------------------------
 
 .include hall_plate.spice
@@ -25,24 +25,47 @@ xplate  plate_bias 0 hall_p hall_n field hall_plate
 vcalb   cal_b   0       {vdd}
 xload   vdd 0 hall_p hall_n outp outn ref 0 cal_b bethall_preamp
 
+* IBIAS is the preamp mirror's gate, near 0.55 V at every corner
+.nodeset v(ibias)=0.55
+
 * ----------------------------------------------------------------------------
 * Injection at each loop break
 * ----------------------------------------------------------------------------
-* Each loop is opened at its break resistor inside the cell (RLOOPA from A1O
-* to PG, RLOOPC from PCA to PC). A current source across the resistor acts as
-* a series voltage source of R times its current, placed between the resistor
-* and the load side, so no zero-volt probe is needed in the cell. The branch
-* current in the shunt run follows from the resistor's terminal voltages. The
-* voltage run and the shunt run are combined by the double-injection formula.
-ivcore  xdut.pg xdut.a1o dc 0 ac 0
-icore   0       xdut.pg  dc 0 ac 0
-ivctat  xdut.pc xdut.pca dc 0 ac 0
-ictat   0       xdut.pc  dc 0 ac 0
+* Each loop is opened at a break resistor inside the cell that every path of
+* the loop passes: RLOOPA from A1O to PG, the gate net of the PTAT mirrors,
+* and RLOOPC from RCT to RCTG, the gate of A2's input MC1. Both gate nets
+* carry no DC current and no capacitor of the cell spans either resistor.
+* A current source across the resistor acts as a series voltage source of R
+* times its current, placed between the resistor and the gate side, so no
+* zero-volt probe is needed in the cell. The branch current in the shunt run
+* follows from the resistor's terminal voltages. The voltage run and the
+* shunt run are combined by the double-injection formula.
+ivcore  xdut.pg   xdut.a1o dc 0 ac 0
+icore   0         xdut.pg  dc 0 ac 0
+ivctat  xdut.rctg xdut.rct dc 0 ac 0
+ictat   0         xdut.rctg dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Closed-loop current steps
+* ----------------------------------------------------------------------------
+* 20 nA into RCT moves PC, the CTAT loop's control, and 20 nA into VA then
+* moves PG, A1's output. Each is under 1% of its branch current, so the
+* response stays small-signal, and A1's step comes after the CTAT loop has
+* settled.
+.param t_step_ctat = 2u
+.param t_step_core = 12u
+.param t_stop      = 42u
+.param i_step      = 20n
+.csparam t_step_ctat = {t_step_ctat}
+.csparam t_step_core = {t_step_core}
+.csparam t_stop      = {t_stop}
+istctat 0 xdut.rct dc 0 pwl(0 0 {t_step_ctat} 0 {t_step_ctat + 1n} {i_step})
+istcore 0 xdut.va  dc 0 pwl(0 0 {t_step_core} 0 {t_step_core + 1n} {i_step})
 
 .control
 set num_threads=1
-save v(xdut.a1o) v(xdut.pg) v(xdut.pca) v(xdut.pc) v(xdut.va) v(xdut.vb)
-+ v(xdut.ta1) v(xdut.su) i(vload)
+save v(xdut.a1o) v(xdut.pg) v(xdut.rct) v(xdut.rctg) v(xdut.pc) v(xdut.va)
++ v(xdut.vb) v(xdut.ta1) v(xdut.su) i(vload)
 
 * operating point
 op
@@ -51,7 +74,7 @@ let tail_vds     = v(xdut.ta1)
 let ibias_op     = i(vload) * 1e6
 let startup_node = v(xdut.su) * 1000
 let drop_core    = v(xdut.a1o) - v(xdut.pg)
-let drop_ctat    = v(xdut.pca) - v(xdut.pc)
+let drop_ctat    = v(xdut.rct) - v(xdut.rctg)
 set drop_core    = $&drop_core
 set drop_ctat    = $&drop_ctat
 echo "a1_offset_mv = $&a1_offset"
@@ -59,13 +82,13 @@ echo "tail_vds_v = $&tail_vds"
 echo "ibias_ua = $&ibias_op"
 echo "startup_node_mv = $&startup_node"
 
-* Break resistances from a 10 uA step across each. PG and PC only drive gates,
-* so the step returns through the resistor alone.
+* Break resistances from a 10 uA step across each. PG and RCTG only drive
+* gates, so the step returns through the resistor alone.
 alter @ivcore[dc] = 10u
 alter @ivctat[dc] = 10u
 op
 let r_core = (v(xdut.a1o) - v(xdut.pg) - $drop_core) / 10u
-let r_ctat = (v(xdut.pca) - v(xdut.pc) - $drop_ctat) / 10u
+let r_ctat = (v(xdut.rct) - v(xdut.rctg) - $drop_ctat) / 10u
 alter @ivcore[dc] = 0
 alter @ivctat[dc] = 0
 let r_core_kohm = r_core / 1e3
@@ -88,7 +111,7 @@ ac dec 40 10 1g
 set core_current = $curplot
 alter @icore[acmag] = 0
 
-* A2 loop, voltage run then shunt run
+* CTAT loop, voltage run then shunt run
 alter @ivctat[acmag] = 1
 ac dec 40 10 1g
 set ctat_voltage = $curplot
@@ -96,14 +119,15 @@ alter @ivctat[acmag] = 0
 alter @ictat[acmag] = 1
 ac dec 40 10 1g
 set ctat_current = $curplot
+alter @ictat[acmag] = 0
 
 * loop gains
 let tv_core = -({$core_voltage}.v(xdut.pg) + {$break_plot}.r_core) / {$core_voltage}.v(xdut.pg)
 let ip_core = ({$core_current}.v(xdut.a1o) - {$core_current}.v(xdut.pg)) / {$break_plot}.r_core
 let ti_core = -ip_core / (ip_core + 1)
 let t_core  = (tv_core * ti_core - 1) / (tv_core + ti_core + 2)
-let tv_ctat = -({$ctat_voltage}.v(xdut.pc) + {$break_plot}.r_ctat) / {$ctat_voltage}.v(xdut.pc)
-let ip_ctat = ({$ctat_current}.v(xdut.pca) - {$ctat_current}.v(xdut.pc)) / {$break_plot}.r_ctat
+let tv_ctat = -({$ctat_voltage}.v(xdut.rctg) + {$break_plot}.r_ctat) / {$ctat_voltage}.v(xdut.rctg)
+let ip_ctat = ({$ctat_current}.v(xdut.rct) - {$ctat_current}.v(xdut.rctg)) / {$break_plot}.r_ctat
 let ti_ctat = -ip_ctat / (ip_ctat + 1)
 let t_ctat  = (tv_ctat * ti_ctat - 1) / (tv_ctat + ti_ctat + 2)
 let db_core = db(t_core)
@@ -153,6 +177,12 @@ echo "ugf_ctat_khz = $&ugf_ctat"
 echo "pm_core_deg = $&pm_core"
 echo "pm_ctat_deg = $&pm_ctat"
 echo "phase_margin_deg = $&pm_worst"
+
+* Closed-loop steps, for benches/post/stability.py. A step of 0.25 mV at PC
+* needs a tolerance far below the default 1e-3 of 1.2 V.
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+tran 2n $&t_stop 0 2n
+wrdata stability_steps.txt v(xdut.pc) v(xdut.pg)
 .endc
 
 .end

@@ -61,15 +61,16 @@ set resistors {
     RS      KA   KB    270.9    3
 }
 
-# Loop-break resistors, drawn beside the CTAT pair
+# Loop-break resistors, drawn beside the CTAT pair. RLOOPC feeds MC1's gate
+# alone, so that no capacitor or wire of the CTAT loop spans it.
 set breaks {
-    RLOOPC  PC   PCA   1        1
+    RLOOPC  RCTG RCT   1        1
     RLOOPA  PG   A1O   4        1
 }
 
 # MIM units: name, top plate, bottom plate, side, units
 set capacitors {
-    CC  PCA  RCT  10     1
+    CC  PC   RCT  20     1
     CA  A1O  X1   28.25  2
     CF  NBF  VSS  22.4   4
 }
@@ -391,6 +392,9 @@ proc res_row {w l x y segments jumpers bulk channel {above ""}} {
 # pnp array at the kit's 6.44 um pitch, where the collector rings abut.
 # units is a list of rows from the bottom, each a list of emitter nets, and
 # VSS marks a dummy with emitter, base and collector tied in local interconnect.
+# Every base is tied to its collector ring, and the rings reach VSS through a
+# metal1 mesh over the ring lines with a drop below each column, because the
+# ring's li1 alone gave the array a common rise of about 1.7 mV.
 # The three active rows drop their emitters 1 um apart, so each drop passes
 # the units below it clear of their own via stacks.
 proc pnp_array {x y units channel} {
@@ -411,9 +415,6 @@ proc pnp_array {x y units channel} {
             set ye [expr {$yu + 3.35}]
             if {$net eq "VSS"} {
                 rect locali [expr {$xu + 0.13}] [expr {$ye - 0.15}] [expr {$xu + 1.7}] [expr {$ye + 0.15}]
-                if {$r == 0 && $c == 0} {
-                    drop metal1 VSS [expr {$xu + 3.35}] $ye $channel
-                }
             } else {
                 rect locali [expr {$xu + 0.13}] [expr {$ye - 0.15}] [expr {$xu + 1.3}] [expr {$ye + 0.15}]
                 set xe [expr {$xu + 3.35 + ($r - 2) * 1.0}]
@@ -424,7 +425,49 @@ proc pnp_array {x y units channel} {
         }
         incr r
     }
-    return [expr {$x + [llength [lindex $units 0]] * $pitch}]
+
+    # Ring mesh on metal1
+    set rows [llength $units]
+    set columns [llength [lindex $units 0]]
+    set left [ring_line $x 0 $columns $pitch]
+    set right [ring_line $x $columns $columns $pitch]
+    set bottom [ring_line $y 0 $rows $pitch]
+    set top [ring_line $y $rows $rows $pitch]
+    for {set b 0} {$b <= $rows} {incr b} {
+        set yb [ring_line $y $b $rows $pitch]
+        rect metal1 [expr {$left - 0.17}] [expr {$yb - 0.17}] [expr {$right + 0.17}] [expr {$yb + 0.17}]
+    }
+    for {set c 0} {$c <= $columns} {incr c} {
+        set xc [ring_line $x $c $columns $pitch]
+        rect metal1 [expr {$xc - 0.17}] [expr {$bottom - 0.17}] [expr {$xc + 0.17}] [expr {$top + 0.17}]
+    }
+    for {set b 0} {$b <= $rows} {incr b} {
+        set yb [ring_line $y $b $rows $pitch]
+        for {set c 0} {$c <= $columns} {incr c} {
+            set xc [ring_line $x $c $columns $pitch]
+            square viali $xc $yb 0.17
+            if {$c < $columns} {
+                square viali [expr {($xc + [ring_line $x [expr {$c + 1}] $columns $pitch]) / 2.0}] $yb 0.17
+            }
+            if {$b < $rows} {
+                square viali $xc [expr {($yb + [ring_line $y [expr {$b + 1}] $rows $pitch]) / 2.0}] 0.17
+            }
+        }
+    }
+
+    # VSS drops below every column
+    for {set c 0} {$c < $columns} {incr c} {
+        drop metal1 VSS [expr {$x + $c * $pitch + 3.35}] $bottom $channel
+    }
+    return [expr {$x + $columns * $pitch}]
+}
+
+# Centre of the collector ring line k of n (k = 0 and n are the outer edges).
+# Inside the array the rings of neighbouring units abut into one band.
+proc ring_line {origin k n pitch} {
+    if {$k == 0} { return [expr {$origin + 0.375}] }
+    if {$k == $n} { return [expr {$origin + ($n - 1) * $pitch + 6.32}] }
+    return [expr {$origin + $k * $pitch + 0.13}]
 }
 
 # npn with its cell's lower left corner at (x, y)
@@ -525,7 +568,7 @@ foreach {name a b length count} $resistors {
     set longest [expr {max($longest, $length / $count)}]
 }
 set above [channel_under pairs [res_top $longest $y] \
-    {PCD VSS PCA PC RCT PG A1O TA2 VDD KA VKT SUM KB VA VB TA1 X1 X1D}]
+    {PCD PC VSS RCTG RCT PG A1O TA2 VDD KA VKT SUM KB VA VB TA1 X1 X1D}]
 set x [res_row 0.69 $longest $x0 $y {{VSS VSS}} {} VSS res]
 foreach {name a b length count} $resistors {
     lassign [chain $a $b $count] segments jumpers
@@ -534,27 +577,31 @@ foreach {name a b length count} $resistors {
 set x [res_row 0.69 $longest [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
 set y $above
 
-# CTAT pair with its Miller capacitor and loop breaks, knee pair, A1 pair
-# ABBA. The CTAT loop's nets are kept short, next to the resistors and at the
-# left of each row, because their wiring capacitance at RCT sets the second
-# pole of that loop.
+# CTAT pair with its loop break and Miller capacitor, A1's loop break, knee
+# pair, A1 pair ABBA. The CTAT loop's nets are kept short, next to the
+# resistors and at the left of each row, because their wiring capacitance at
+# RCT sets the second pole of that loop.
 set high $y
 set x [lone_dummy nfet_01v8_lvt $size(ctat_w) $size(ctat_l) $x0 $y VSS VSS pairs]
 set x [mos_row nfet_01v8_lvt $size(ctat_w) $size(ctat_l) $x $y [fingers PCD TA2 {
-    PCD 1 RCT  PCA 1 VA
+    PCD 1 RCTG  PC 1 VA
 }] VSS pairs]
 set x [lone_dummy nfet_01v8_lvt $size(ctat_w) $size(ctat_l) [expr {$x + 2}] $y VSS VSS pairs]
-foreach {name top bottom side count} $capacitors {
-    if {$name eq "CC"} {
-        set x [cap_row $side $side [expr {$x + 3}] [expr {$y + 1.5}] $count $top $bottom pairs]
-        set high [expr {max($high, [cap_top $side [expr {$y + 1.5}]])}]
+foreach part {RLOOPC CC RLOOPA} {
+    foreach {name top bottom side count} $capacitors {
+        if {$name eq $part} {
+            set x [cap_row $side $side [expr {$x + 3}] [expr {$y + 1.5}] $count $top $bottom pairs]
+            set high [expr {max($high, [cap_top $side [expr {$y + 1.5}]])}]
+        }
     }
-}
-foreach {name a b length count} $breaks {
-    lassign [chain $a $b $count] segments jumpers
-    set x [res_row 0.69 [expr {$length / $count}] $x $y $segments $jumpers VSS pairs]
-    set high [expr {max($high, [res_top [expr {$length / $count}] $y])}]
-    set x [expr {$x + 1.0}]
+    foreach {name a b length count} $breaks {
+        if {$name eq $part} {
+            lassign [chain $a $b $count] segments jumpers
+            set x [res_row 0.69 [expr {$length / $count}] $x $y $segments $jumpers VSS pairs]
+            set high [expr {max($high, [res_top [expr {$length / $count}] $y])}]
+            set x [expr {$x + 1.0}]
+        }
+    }
 }
 set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) $x $y [fingers VDD KA {KA 1 VKT}] VSS pairs]
 set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) [expr {$x + 2}] $y [fingers SUM KB {KB 1 VA}] VSS pairs]
@@ -564,11 +611,11 @@ set x [mos_row nfet_01v8_lvt $size(a1_w) $size(a1_l) [expr {$x + 2}] $y [fingers
 set y [expr {max($high, [mos_top nfet_01v8_lvt $size(a1_w) $y])}]
 
 # CTAT switch, CTAT loads, CTAT and PTAT mirrors, A1 loads, A1 output stage
-set y [channel_under mirrors $y {PC PCD VDD PCA RCT SUM EN PG VA VB NB VKT X1D X1 A1O}]
+set y [channel_under mirrors $y {PC PCD VDD RCT SUM EN PG VA VB NB VKT X1D X1 A1O}]
 set x [mos_row pfet_01v8 0.42 0.5 $x0 $y [fingers PC - {VDD 1 EN}] VDD mirrors]
 set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
 set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) $x $y [fingers PCD VDD {
-    PCD 1 PCD  PCA 1 PCD
+    PCD 1 PCD  PC 1 PCD
 }] VDD mirrors]
 set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
 set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers SUM VDD {

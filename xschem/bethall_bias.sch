@@ -242,12 +242,12 @@ T {2.4 kOhm loop break of A1, pole near 20 MHz} 2930 2050 0 0 0.2 0.2 {}
 T {CTAT branch} 3600 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 60 0 0 {name=MC1 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l119 lab=PCD}
-C {devices/lab_pin.sym} 3680 60 0 0 {name=l120 lab=RCT}
+C {devices/lab_pin.sym} 3680 60 0 0 {name=l120 lab=RCTG}
 C {devices/lab_pin.sym} 3720 90 0 1 {name=l121 lab=TA2}
 C {devices/lab_pin.sym} 3720 60 0 1 {name=l122 lab=VSS}
 T {A2 input, own instance, lvt for Vbe at 125 C} 3830 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 260 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3720 230 0 1 {name=l123 lab=PCA}
+C {devices/lab_pin.sym} 3720 230 0 1 {name=l123 lab=PC}
 C {devices/lab_pin.sym} 3680 260 0 0 {name=l124 lab=VA}
 C {devices/lab_pin.sym} 3720 290 0 1 {name=l125 lab=TA2}
 C {devices/lab_pin.sym} 3720 260 0 1 {name=l126 lab=VSS}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 3720 430 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 3720 460 0 1 {name=l130 lab=VDD}
 T {load unit, own instance} 3830 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 660 0 0 {name=MC4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3720 690 0 1 {name=l131 lab=PCA}
+C {devices/lab_pin.sym} 3720 690 0 1 {name=l131 lab=PC}
 C {devices/lab_pin.sym} 3680 660 0 0 {name=l132 lab=PCD}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 3720 660 0 1 {name=l134 lab=VDD}
@@ -272,13 +272,13 @@ C {devices/lab_pin.sym} 3720 860 0 1 {name=l138 lab=VSS}
 T {1 unit, 0.57 uA tail} 3830 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 1060 0 0 {name=RLOOPC W=0.69 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3680 1060 0 0 {name=l202 lab=VSS}
-C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=PCA}
-C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=PC}
-T {1.0 kOhm loop break of A2, pole above 100 MHz} 3830 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PCA}
+C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=RCT}
+C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=RCTG}
+T {1.0 kOhm loop break in series with MC1's gate, which every path of the loop passes} 3830 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PC}
 C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=RCT}
-T {0.2 pF Miller} 3830 1250 0 0 0.2 0.2 {}
+T {0.8 pF Miller, 57 deg of margin at the fast corner} 3830 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCT}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
