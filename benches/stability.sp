@@ -53,8 +53,8 @@ ictat   0         xdut.rctg dc 0 ac 0
 * response stays small-signal, and A1's step comes after the CTAT loop has
 * settled.
 .param t_step_ctat = 2u
-.param t_step_core = 12u
-.param t_stop      = 42u
+.param t_step_core = 10u
+.param t_stop      = 30u
 .param i_step      = 20n
 .csparam t_step_ctat = {t_step_ctat}
 .csparam t_step_core = {t_step_core}
@@ -178,10 +178,11 @@ echo "pm_core_deg = $&pm_core"
 echo "pm_ctat_deg = $&pm_ctat"
 echo "phase_margin_deg = $&pm_worst"
 
-* Closed-loop steps, for benches/post/stability.py. A step of 0.25 mV at PC
-* needs a tolerance far below the default 1e-3 of 1.2 V.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15
-tran 2n $&t_stop 0 2n
+* Closed-loop steps, for benches/post/stability.py. The step at PC is under
+* 1 mV on 1.2 V, so reltol is 1e-5. Against 1e-6 and a 5 ns step this moved
+* the overshoots by 0.02 points at tt.
+option reltol=1e-5 vntol=1e-9 abstol=1e-15
+tran 10n $&t_stop 0 10n
 wrdata stability_steps.txt v(xdut.pc) v(xdut.pg)
 .endc
 

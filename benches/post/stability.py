@@ -15,8 +15,8 @@ LOG_FILE = "run.log"
 
 # Step times of benches/stability.sp (s)
 CTAT_STEP_S = 2e-6
-CORE_STEP_S = 12e-6
-STOP_S = 42e-6
+CORE_STEP_S = 10e-6
+STOP_S = 30e-6
 
 # A response smaller than this is no step at all (V)
 SMALLEST_STEP_V = 1e-6
