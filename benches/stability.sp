@@ -180,8 +180,10 @@ echo "phase_margin_deg = $&pm_worst"
 
 * Closed-loop steps, for benches/post/stability.py. The step at PC is under
 * 1 mV on 1.2 V, so reltol is 1e-5. Against 1e-6 and a 5 ns step this moved
-* the overshoots by 0.02 points at tt.
-option reltol=1e-5 vntol=1e-9 abstol=1e-15
+* the overshoots by under 0.05 points at tt. An abstol of 1e-15 made the
+* transient several times slower and its operating point fall back to a
+* transient op at ff, 1.98 V, -40 C, so abstol keeps its default.
+option reltol=1e-5 vntol=1e-7
 tran 10n $&t_stop 0 10n
 wrdata stability_steps.txt v(xdut.pc) v(xdut.pg)
 .endc
