@@ -61,8 +61,9 @@ set resistors {
     RS      KA   KB    270.9    3
 }
 
-# Loop-break resistors, drawn beside the CTAT pair. RLOOPC feeds MC1's gate
-# alone, so that no capacitor or wire of the CTAT loop spans it.
+# Loop-break resistors, drawn beside the CTAT pair. RLOOPC lies in series
+# with MC1's gate, which every path of the CTAT loop passes, and sits next to
+# the CTAT pair so that little wiring couples into RCTG.
 set breaks {
     RLOOPC  RCTG RCT   1        1
     RLOOPA  PG   A1O   4        1
