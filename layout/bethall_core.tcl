@@ -654,12 +654,17 @@ for {set r 0} {$r < $size(tail_rows)} {incr r} {
     set y [mos_top nfet_01v8 $size(tail_w) $y]
 }
 
-# Input pair, rows alternate M1 M2 and M2 M1 about the centre
+# Input pair, rows alternate M1 M2 and M2 M1 about the centre. The track
+# order is mirrored with the rows, because each output's track lies beside
+# the other side's gate track and one order for every row coupled 24 fF from
+# OUTP to GP against under 1 fF from OUTN to GN.
 set half [expr {$size(pair_fingers) / $size(pair_rows)}]
 for {set r 0} {$r < $size(pair_rows)} {incr r} {
-    set left  [expr {($r % 4 == 0 || $r % 4 == 3) ? {OUTN GP} : {OUTP GN}}]
-    set right [expr {($r % 4 == 0 || $r % 4 == 3) ? {OUTP GN} : {OUTN GP}}]
-    set y [channel_under pair_$r $y {TAIL OUTN OUTP GP GN VSS}]
+    set straight [expr {$r % 4 == 0 || $r % 4 == 3}]
+    set left   [expr {$straight ? {OUTN GP} : {OUTP GN}}]
+    set right  [expr {$straight ? {OUTP GN} : {OUTN GP}}]
+    set tracks [expr {$straight ? {TAIL OUTN OUTP GP GN VSS} : {TAIL OUTP OUTN GN GP VSS}}]
+    set y [channel_under pair_$r $y $tracks]
     mos_row nfet_01v8 $size(pair_w) $size(pair_l) $x0 $y [fingers TAIL TAIL [list \
         = 1 TAIL  [lindex $left 0] $half [lindex $left 1] \
         [lindex $right 0] $half [lindex $right 1]  = 1 TAIL]] VSS pair_$r
