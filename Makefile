@@ -2,6 +2,16 @@
 # Makefile    Builds netlists, sequencer and model of bethall
 # ----------------------------------------------------------------------------
 
+# Kit and flow where this machine keeps them, unless the shell says otherwise
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
+
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)),)
+$(error no $(PDK) kit in PDK_ROOT=$(PDK_ROOT), set PDK_ROOT to the folder that holds it)
+endif
+
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)

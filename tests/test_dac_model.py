@@ -100,6 +100,8 @@ def test_header_without_capacitor_parameters_fails():
 
 
 def test_kit_unit_at_nominal_is_9_25_ff():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's MIM parameters cannot be read")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
     text = "\n".join([".param corner_factor=1",
                       f".include {kit / 'parameters_cap_nom.spice'}",
