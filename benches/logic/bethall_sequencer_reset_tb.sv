@@ -9,6 +9,10 @@ module bethall_sequencer_reset_tb;
     localparam real PERIOD      = 500.0;
     localparam int  OUTPUT_BITS = 37;
 
+    // The first code comes 157.5 clocks after EN and one follows every 13
+    localparam int  CODES        = 3;
+    localparam int  CODES_WITHIN = 200;
+
     // EN is low from the start without an edge, so only the clock can clear
     // the registers, as the level-sensitive reset of the cells would
     logic       clk  = 1'b0;
@@ -47,6 +51,7 @@ module bethall_sequencer_reset_tb;
                                       up_p, up_n, code, valid, ready};
 
     logic [OUTPUT_BITS-1:0] unknown = '0;
+    int                     codes   = 0;
 
     function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] value);
         int count = 0;
@@ -93,6 +98,8 @@ module bethall_sequencer_reset_tb;
             unknown |= unknown_bits(outputs);
         end
 
+    always @(posedge valid) if (checking) codes++;
+
     initial begin
         #1;
         if (known_registers() != 0) begin
@@ -107,9 +114,17 @@ module bethall_sequencer_reset_tb;
         checking = 1'b1;
         #(4 * PERIOD + 100.0);
         en = 1'b1;
-        #(175 * PERIOD);
+        fork
+            wait (codes == CODES);
+            #(CODES_WITHIN * PERIOD);
+        join_any
+        disable fork;
+        #(2 * PERIOD);
 
+        $display("reset_codes = %0d", codes);
         $display("unknown_outputs = %0d", $countones(unknown));
+        if (codes != CODES)
+            $fatal(1, "reset test: %0d codes within %0d clocks of EN, not %0d", codes, CODES_WITHIN, CODES);
         $finish;
     end
 endmodule
