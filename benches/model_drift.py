@@ -114,17 +114,30 @@ def worst_difference(model, transistor):
     return worst, 100 * abs(model[worst] - transistor[worst])
 
 
+def worst_law_error(errors):
+    """Temperature and signed value of the largest gm/I_D law error, in percent."""
+    if not errors:
+        raise BenchDataError("no gm/ID law errors")
+    if not all(np.isfinite(value) for value in errors.values()):
+        raise BenchDataError("a gm/ID law error is not a number")
+    worst = max(sorted(errors), key=lambda celsius: abs(errors[celsius]))
+    return worst, errors[worst]
+
+
 def temperature_tag(celsius):
     return f"m{-celsius:g}c" if celsius < 0 else f"{celsius:g}c"
 
 
-def figures(model_slopes, transistor_slopes, gains):
+def figures(model_slopes, transistor_slopes, gains, law_errors):
     model = relative(model_slopes)
     transistor = relative(transistor_slopes)
     worst_c, error = worst_difference(model, transistor)
+    law_c, law_error = worst_law_error(law_errors)
     values = {
         "error_pct": error,
         "error_worst_c": worst_c,
+        "gm_id_error_pct": law_error,
+        "gm_id_error_worst_c": law_c,
         "sens_27c_mv_per_mt": 1e3 * transistor_slopes[REFERENCE_C],
         "model_sens_27c_mv_per_mt": 1e3 * model_slopes[REFERENCE_C],
         "model_gain_27c": gains[REFERENCE_C],
@@ -166,14 +179,14 @@ def measure():
         points = read_points(output, celsius)
         transistor_slopes[celsius] = least_squares_slope(FIELDS_MT, curve_values(points, FIELDS_MT, celsius))
 
-    parameters = blocks.preamp_parameters(TEMPERATURES, folder, header, netlist)
-    missing = [celsius for celsius in TEMPERATURES if celsius not in parameters]
+    parameters, law_errors = blocks.pair_characterisation(TEMPERATURES, folder, header, netlist)
+    missing = [celsius for celsius in TEMPERATURES if celsius not in parameters or celsius not in law_errors]
     if missing:
         raise BenchDataError(f"no preamp parameters at {', '.join(f'{c:g}' for c in missing)} C")
     model_slopes = {celsius: model_slope(parameters[celsius], celsius, plate_source) for celsius in TEMPERATURES}
     gains = {celsius: preamp.gain(parameters[celsius]) for celsius in TEMPERATURES}
 
-    values, model, transistor = figures(model_slopes, transistor_slopes, gains)
+    values, model, transistor = figures(model_slopes, transistor_slopes, gains, law_errors)
     write_table(folder / TABLE_FILE, model, transistor)
     return values
 

@@ -50,13 +50,14 @@ def preamp_offsets(output):
 # Model
 # ----------------------------------------------------------------------------
 
-def figures(preamp, comparator, sample_noise, corner_c, lsb, seed):
+def figures(preamp, comparator, calibration_noise, sample_noise, corner_c, lsb, seed):
     """Residual, raw and stale offset in LSB.
 
     preamp maps a temperature to the calibration and run mode output offsets
     and comparator to the comparator's input offset, all in V. The top plates
     carry the inverted sample, so the comparator's offset enters the code
-    with its sign turned. sample_noise is the rms noise held by a sample and
+    with its sign turned. calibration_noise and sample_noise are the rms
+    noise held by a sample with the input shorted and while converting, and
     comparator[...] noise the rms noise of one decision, in V.
     """
     def offsets(celsius):
@@ -64,15 +65,16 @@ def figures(preamp, comparator, sample_noise, corner_c, lsb, seed):
         comparator_offset = comparator[celsius][0]
         return (calibrating - comparator_offset) / lsb, (running - comparator_offset) / lsb
 
+    shorted_sigma = calibration_noise / lsb
     sample_sigma = sample_noise / lsb
     decision_sigma = comparator[corner_c][1] / lsb
     rng = np.random.default_rng([int(seed), 7])
 
     calibrating, running = offsets(corner_c)
-    word = calibration.calibrate(calibrating, sample_sigma, decision_sigma, rng)
+    word = calibration.calibrate(calibrating, shorted_sigma, decision_sigma, rng)
     residual = calibration.residual(running, word, sample_sigma, decision_sigma, rng)
 
-    stale_word = calibration.calibrate(offsets(CALIBRATION_C)[0], sample_sigma, decision_sigma, rng)
+    stale_word = calibration.calibrate(offsets(CALIBRATION_C)[0], shorted_sigma, decision_sigma, rng)
     stale = [calibration.residual(offsets(celsius)[1], stale_word, sample_sigma, decision_sigma, rng)
              for celsius in STALE_C]
 
@@ -110,7 +112,9 @@ def measure():
     output = simulate(compose(BENCHES / "preamp_offset.sp", headers[corner_c], netlist),
                       "preamp_offset", folder)
     preamp = preamp_offsets(output)
-    sample_noise = 1e-6 * read_figures(output, ["sample_noise_uvrms"])["sample_noise_uvrms"]
+    noise = read_figures(output, ["calibration_noise_uvrms", "sample_noise_uvrms"])
+    calibration_noise = 1e-6 * noise["calibration_noise_uvrms"]
+    sample_noise = 1e-6 * noise["sample_noise_uvrms"]
 
     comparator = {}
     for celsius in temperatures:
@@ -121,10 +125,11 @@ def measure():
             raise BenchDataError(f"comparator offset search failed at {celsius:g} C")
         comparator[celsius] = (1e-3 * values["offset_mv"], 1e-6 * values["noise_uvrms"])
 
-    result = figures(preamp, comparator, sample_noise, corner_c, lsb, seed)
+    result = figures(preamp, comparator, calibration_noise, sample_noise, corner_c, lsb, seed)
     result.update({
         "preamp_offset_mv": 1e3 * preamp[corner_c][1],
         "comparator_offset_mv": 1e3 * comparator[corner_c][0],
+        "calibration_noise_uvrms": 1e6 * calibration_noise,
         "sample_noise_uvrms": 1e6 * sample_noise,
         "comparator_noise_uvrms": 1e6 * comparator[corner_c][1],
     })

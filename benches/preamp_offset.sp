@@ -6,6 +6,7 @@ bethall preamp offset: calibration and run mode over temperature
 .include hall_plate.spice
 
 .csparam supply = {vdd}
+.param plate_quiet = 1
 
 * Supplies and references
 vdd       vdd       0  {vdd}
@@ -31,8 +32,8 @@ rsampleb  smpb_src  sample_b 50
 vup       up_src    0  0
 rup       up_src    up      50
 
-* Quiet plate, the noise input in series with its positive terminal
-xplate    plate_bias 0 plate_p hall_n field  hall_plate  noiseless=1
+* Plate, quiet while calibrating, the noise input in series with its positive terminal
+xplate    plate_bias 0 plate_p hall_n field  hall_plate  noiseless={plate_quiet}
 vsignal   plate_p   hall_p  dc 0  ac 1
 
 * Bias, preamp and its DAC load in track
@@ -41,14 +42,33 @@ xdut      vdd 0 hall_p hall_n outp outn ibias cal cal_b  bethall_preamp
 xdacp     vdd 0 outp vref top_p track track_b sample_b up up up up up up up up up  bethall_cdac
 xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up up  bethall_cdac
 
+* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+.nodeset v(ibias)=0.55
+
 .control
 set num_threads=1
+
+* A step size of 0 switches off ngspice's transient op, so an op that does
+* not converge is an error instead of an unsettled bias.
+optran 1 1 1 0 10u 0
 
 * ----------------------------------------------------------------------------
 * Sampled noise at the corner's temperature
 * ----------------------------------------------------------------------------
 * The DAC in track closes the band, so the output noise up to 100 MHz is the
-* noise that a sample holds, kT/C of the loads included.
+* noise that a sample holds, kT/C of the loads included. A calibration sample
+* holds the preamp alone with its input shorted, a converted sample the plate
+* arms' noise as well.
+noise v(outp,outn) vsignal dec 20 10 100meg
+let sample_uv = 1e6*onoise_total
+echo "calibration_noise_uvrms = $&sample_uv"
+
+* alterparam and reset rebuild the circuit in calibration mode, and the
+* corner's .temp still holds.
+alterparam plate_quiet=0
+reset
+alter vcal dc = 0
+alter vcalb dc = supply
 noise v(outp,outn) vsignal dec 20 10 100meg
 let sample_uv = 1e6*onoise_total
 echo "sample_noise_uvrms = $&sample_uv"

@@ -39,7 +39,8 @@ class BlockFigures:
     """Figures of the block simulations at the corner, in V."""
     offset_calibrating: float   # preamp output offset, input shorted
     offset_running: float       # preamp output offset, converting
-    sample_noise: float         # rms at the DAC input in track, up to 100 MHz
+    calibration_noise: float    # rms at the DAC input in track, input shorted, up to 100 MHz
+    sample_noise: float         # rms at the DAC input in track, converting, plate arms included
     comparator_offset: float
     comparator_noise: float     # rms a decision, .noise estimate
     settle_error: float         # at the sampling instant after the settle bench's step
@@ -89,20 +90,21 @@ def figures(parameters, measured, capacitors, mim, vref, seed, points=POINTS):
 
     fraction = tracking.settle_fraction(measured.settle_error, measured.settle_step)
     top_noise = tracking.top_plate_noise((positive.total, negative.total), parameters.celsius)
+    calibration_noise = math.hypot(measured.calibration_noise, top_noise)
     held_noise = math.hypot(measured.sample_noise, top_noise)
     converter = sar.Converter(positive, negative, vref, measured.comparator_offset,
                               measured.comparator_noise)
 
-    def record(converter, noise):
+    def record(converter, shorted_noise, noise):
         rng = np.random.default_rng([int(seed), 13])
         shorted = np.full(calibration.CAL_CONVERSIONS, measured.offset_calibrating)
-        word = sar.calibrate(converter, tracking.noisy(shorted, noise, rng), rng)
+        word = sar.calibrate(converter, tracking.noisy(shorted, shorted_noise, rng), rng)
         held = tracking.noisy(tracking.held(output, fraction), noise, rng)
         return spectrum.analyse(sar.calibrated(converter, held, word, rng), cycles)
 
-    full = record(converter, held_noise)
-    quiet = record(replace(converter, comparator_noise=0.0), 0.0)
-    matched = record(replace(converter, positive=nominal, negative=nominal), held_noise)
+    full = record(converter, calibration_noise, held_noise)
+    quiet = record(replace(converter, comparator_noise=0.0), 0.0, 0.0)
+    matched = record(replace(converter, positive=nominal, negative=nominal), calibration_noise, held_noise)
     lsb = vref / 512
 
     return {
@@ -116,6 +118,7 @@ def figures(parameters, measured, capacitors, mim, vref, seed, points=POINTS):
         "signal_hz": cycles * SAMPLE_RATE / points,
         "preamp_gain": gain,
         "held_noise_lsb": held_noise / lsb,
+        "calibration_noise_lsb": calibration_noise / lsb,
         "preamp_noise_input_uvrms": 1e6 * measured.sample_noise / gain,
         "top_plate_noise_uvrms": 1e6 * top_noise,
         "comparator_noise_lsb": measured.comparator_noise / lsb,
@@ -183,7 +186,9 @@ def measure():
     offsets = preamp_offsets(output)
     if celsius not in offsets:
         raise BenchDataError(f"no preamp offset at {celsius:g} C")
-    sample_noise = 1e-6 * read_figures(output, ["sample_noise_uvrms"])["sample_noise_uvrms"]
+    noise = read_figures(output, ["calibration_noise_uvrms", "sample_noise_uvrms"])
+    calibration_noise = 1e-6 * noise["calibration_noise_uvrms"]
+    sample_noise = 1e-6 * noise["sample_noise_uvrms"]
 
     output = simulate(compose(BENCHES / "comparator_input.sp", header_path, netlist_path),
                       "comparator_input", folder)
@@ -192,7 +197,7 @@ def measure():
     output = simulate(compose(BENCHES / "settle.sp", header_path, netlist_path), "settle", folder)
     settle_error, settle_step = settle_figures(output)
 
-    measured = BlockFigures(*offsets[celsius], sample_noise, comparator_offset,
+    measured = BlockFigures(*offsets[celsius], calibration_noise, sample_noise, comparator_offset,
                             comparator_noise, settle_error, settle_step)
     try:
         values, spectrum_dbfs = figures(parameters[celsius], measured, capacitors, mim, vref, seed)
@@ -204,6 +209,7 @@ def measure():
     except ValueError as error:
         raise BenchDataError(f"model: {error}") from None
     write_transfer(folder / TRANSFER_FILE, TRANSFER_MT, codes, environment.get("SIGNOFF_CORNER", ""))
+    values["calibration_noise_uvrms"] = 1e6 * calibration_noise
     values["sample_noise_uvrms"] = 1e6 * sample_noise
     values["comparator_noise_uvrms"] = 1e6 * comparator_noise
     values["comparator_offset_mv"] = 1e3 * comparator_offset

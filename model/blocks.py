@@ -252,10 +252,12 @@ def side_parameters(header_path, folder, celsius, device, count, chain, ports, o
         raise SimulationError(f"the load carries no current at {celsius:g} C")
 
     _, current, gm = read_sweep(Path(folder) / sweep_file)
-    anchor = (values["device_current"], values["device_gm"] / values["device_current"])
+    device_gm_over_id = values["device_gm"] / values["device_current"]
     try:
         slope_factor, specific_current = preamp.fit_inversion(
-            celsius, *fit_window(current, gm, values["device_current"]), anchor=anchor)
+            celsius, *fit_window(current, gm, values["device_current"]))
+        law_error = preamp.law_error_pct(celsius, slope_factor, specific_current,
+                                         values["device_current"], device_gm_over_id)
     except ValueError as error:
         raise SimulationError(f"pair gm/ID at {celsius:g} C: {error}") from None
     drop = operating["supply_voltage"] - operating["drain_voltage"]
@@ -264,16 +266,23 @@ def side_parameters(header_path, folder, celsius, device, count, chain, ports, o
         "specific_current": count * specific_current,
         "output_conductance": count * values["device_gds"],
         "load_resistance": drop / values["load_current"],
-        "device_gm_over_id": values["device_gm"] / values["device_current"],
+        "device_gm_over_id": device_gm_over_id,
+        "law_error_pct": law_error,
     }
 
 
 def preamp_parameters(temperatures, folder, header_text, netlist_path):
-    """PreampParameters at each temperature, from block simulations at the corner.
+    """PreampParameters at each temperature, from block simulations at the corner."""
+    return pair_characterisation(temperatures, folder, header_text, netlist_path)[0]
+
+
+def pair_characterisation(temperatures, folder, header_text, netlist_path):
+    """PreampParameters and the gm/I_D law's error against the pair device, by temperature.
 
     header_text is the corner's $SIGNOFF_HEADER, whose .temp line is moved
     to each temperature. Every parameter comes from a simulation made here.
-    A table of them is left in preamp_parameters.txt.
+    A table of them is left in preamp_parameters.txt. The error is in percent
+    at the device's operating current.
     """
     folder = Path(folder)
     netlist_path = Path(netlist_path).resolve()
@@ -282,7 +291,9 @@ def preamp_parameters(temperatures, folder, header_text, netlist_path):
     chain = load_chain(ports, instances)
 
     parameters = {}
-    rows = ["celsius tail_ua slope_factor specific_ua inversion load_kohm gds_us gm_id_device gm_id_model"]
+    law_errors = {}
+    rows = ["celsius tail_ua slope_factor specific_ua inversion load_kohm gds_us gm_id_device gm_id_model "
+            "law_error_pct"]
     for celsius in sorted({float(value) for value in temperatures}):
         header_path = folder / f"header_{celsius:g}.spice"
         header_path.write_text(header_at(header_text, celsius))
@@ -299,11 +310,13 @@ def preamp_parameters(temperatures, folder, header_text, netlist_path):
             output_conductance=side["output_conductance"],
         )
         parameters[celsius] = p
+        law_errors[celsius] = side["law_error_pct"]
 
         model_gm_id = preamp.transconductance(p) / (0.5 * p.tail_current)
         rows.append(f"{celsius:g} {1e6 * p.tail_current:.5f} {p.slope_factor:.5f} {1e6 * p.specific_current:.4f} "
                     f"{preamp.inversion_coefficient(p):.5f} {1e-3 * p.load_resistance:.5f} "
-                    f"{1e6 * p.output_conductance:.5f} {side['device_gm_over_id']:.5f} {model_gm_id:.5f}")
+                    f"{1e6 * p.output_conductance:.5f} {side['device_gm_over_id']:.5f} {model_gm_id:.5f} "
+                    f"{side['law_error_pct']:.4f}")
 
     (folder / "preamp_parameters.txt").write_text("\n".join(rows) + "\n")
-    return parameters
+    return parameters, law_errors

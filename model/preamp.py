@@ -32,12 +32,12 @@ def gm_over_id(celsius, slope_factor, specific_current, current):
     return 2.0 / (1.0 + np.sqrt(1.0 + 4.0 * ic)) / (slope_factor * thermal_voltage(celsius))
 
 
-def fit_inversion(celsius, current, measured, anchor=None):
+def fit_inversion(celsius, current, measured):
     """n and I_spec that fit measured gm/I_D against I_D, least squares.
 
     The residual is taken on the inverse of n U_T gm/I_D, which is linear in
-    n. With anchor = (I_D, gm/I_D) the curve is held through that point, so
-    the fit sets only the curvature about it.
+    n. No point is held, so the model's gm at the operating point carries
+    the law's own error.
     """
     current = np.asarray(current, dtype=float)
     measured = np.asarray(measured, dtype=float)
@@ -47,29 +47,26 @@ def fit_inversion(celsius, current, measured, anchor=None):
         raise ValueError("a gm/ID point is not a number")
     if np.any(current <= 0) or np.any(measured <= 0):
         raise ValueError("a gm/ID point is not positive")
-    if anchor is not None and not (np.all(np.isfinite(anchor)) and min(anchor) > 0):
-        raise ValueError("the gm/ID anchor is not a positive number")
 
-    unit = thermal_voltage(celsius)
-    inverse = 1.0 / (measured * unit)
-
-    def shape(log_spec, points):
-        return 0.5 * (1.0 + np.sqrt(1.0 + 4.0 * points / np.exp(log_spec)))
-
-    def slope_factor(values):
-        if anchor is None:
-            return values[0]
-        return 1.0 / (anchor[1] * unit * shape(values[-1], anchor[0]))
+    inverse = 1.0 / (measured * thermal_voltage(celsius))
 
     def residual(values):
-        return slope_factor(values) * shape(values[-1], current) - inverse
+        slope_factor, log_spec = values
+        return slope_factor * 0.5 * (1.0 + np.sqrt(1.0 + 4.0 * current / np.exp(log_spec))) - inverse
 
-    log_spec = float(np.log(10.0 * np.median(current)))
-    start = (log_spec,) if anchor is not None else (float(np.min(inverse)), log_spec)
+    start = (float(np.min(inverse)), float(np.log(10.0 * np.median(current))))
     result = least_squares(residual, start, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
     if not result.success:
         raise ValueError(f"the gm/ID fit did not converge: {result.message}")
-    return float(slope_factor(result.x)), float(np.exp(result.x[-1]))
+    return float(result.x[0]), float(np.exp(result.x[1]))
+
+
+def law_error_pct(celsius, slope_factor, specific_current, current, measured):
+    """Error of the fitted gm/I_D law against a measured gm/I_D at the same current, in percent."""
+    if not (np.isfinite(measured) and measured > 0):
+        raise ValueError("the measured gm/ID is not a positive number")
+    law = gm_over_id(celsius, slope_factor, specific_current, current)
+    return float(100.0 * (law / measured - 1.0))
 
 
 def inversion_coefficient(p):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks
+from model import blocks, preamp
 from model.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -86,6 +86,26 @@ def test_fit_window_keeps_a_factor_of_two():
     assert kept.min() > current[6] / 2 and kept.max() < 2 * current[6]
     assert kept.size == 5
     assert np.allclose(gm_over_id, 25.0)
+
+
+def law_fit():
+    _, current, gm = blocks.read_sweep(CASES / "pair_sweep_law.txt")
+    return current[30], preamp.fit_inversion(27.0, *blocks.fit_window(current, gm, current[30]))
+
+
+def test_fit_of_a_law_sweep_recovers_n_and_ispec():
+    operating, (slope_factor, specific_current) = law_fit()
+    assert operating == pytest.approx(0.24e-6, rel=1e-9)
+    assert slope_factor == pytest.approx(1.45, rel=1e-6)
+    assert specific_current == pytest.approx(2e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("device, error_pct", [(1.0, 0.0), (1.0025, -0.249377), (0.9975, 0.250627)])
+def test_law_error_against_the_device_keeps_its_sign(device, error_pct):
+    operating, (slope_factor, specific_current) = law_fit()
+    measured = device * preamp.gm_over_id(27.0, 1.45, 2e-6, operating)
+    error = preamp.law_error_pct(27.0, slope_factor, specific_current, operating, measured)
+    assert error == pytest.approx(error_pct, abs=1e-5)
 
 
 @pytest.mark.parametrize("name", ["pair_sweep_nan.txt", "pair_sweep_garbled.txt",

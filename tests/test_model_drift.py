@@ -79,6 +79,23 @@ def test_worst_difference_needs_the_same_temperatures():
         model_drift.worst_difference({27.0: 1.0, 125.0: 1.0}, {27.0: 1.0})
 
 
+# Law error
+
+@pytest.mark.parametrize("cold, hot, worst_c, worst_pct", [
+    (0.29, -0.15, -40.0, 0.29),
+    (0.15, -0.29, 125.0, -0.29),
+])
+def test_worst_law_error_keeps_its_sign_in_both_orders(cold, hot, worst_c, worst_pct):
+    errors = {-40.0: cold, 27.0: 0.22, 125.0: hot}
+    assert model_drift.worst_law_error(errors) == (worst_c, pytest.approx(worst_pct))
+
+
+@pytest.mark.parametrize("errors", [{}, {27.0: 0.2, 125.0: float("nan")}])
+def test_bad_law_errors_fail(errors):
+    with pytest.raises(BenchDataError):
+        model_drift.worst_law_error(errors)
+
+
 def test_relative_needs_27c():
     with pytest.raises(BenchDataError):
         model_drift.relative({-40.0: 1.0, 125.0: 2.0})
@@ -137,9 +154,12 @@ def test_figures_and_table(tmp_path):
     model_slopes = {-40.0: 1.0, 27.0: 2.0, 125.0: 2.0015}
     transistor_slopes = {-40.0: 1.002, 27.0: 2.0, 125.0: 2.0}
     gains = {-40.0: 10.9, 27.0: 11.4, 125.0: 15.2}
-    values, model, transistor = model_drift.figures(model_slopes, transistor_slopes, gains)
+    law_errors = {-40.0: 0.29, 27.0: 0.22, 125.0: -0.31}
+    values, model, transistor = model_drift.figures(model_slopes, transistor_slopes, gains, law_errors)
     assert values["error_pct"] == pytest.approx(0.1)
     assert values["error_worst_c"] == -40.0
+    assert values["gm_id_error_pct"] == pytest.approx(-0.31)
+    assert values["gm_id_error_worst_c"] == 125.0
     assert values["model_ratio_125c"] == pytest.approx(1.00075)
     assert values["transistor_ratio_m40c"] == pytest.approx(0.501)
     model_drift.write_table(tmp_path / "table.txt", model, transistor)

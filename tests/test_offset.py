@@ -25,7 +25,7 @@ def preamp_lsb(cold, room, hot):
 # Known answers without noise
 
 def test_whole_offset_is_removed():
-    result = offset.figures(preamp_lsb(5, 5, 5), quiet_comparator(), 0.0, 27.0, LSB, 1)
+    result = offset.figures(preamp_lsb(5, 5, 5), quiet_comparator(), 0.0, 0.0, 27.0, LSB, 1)
     assert result["raw_lsb"] == pytest.approx(5.0)
     assert result["residual_lsb"] == 0.0
     assert result["offset_word_lsb"] == 5.0
@@ -33,25 +33,25 @@ def test_whole_offset_is_removed():
 
 
 def test_comparator_offset_enters_with_its_sign_turned():
-    result = offset.figures(preamp_lsb(5, 5, 5), quiet_comparator(1 * LSB), 0.0, 27.0, LSB, 1)
+    result = offset.figures(preamp_lsb(5, 5, 5), quiet_comparator(1 * LSB), 0.0, 0.0, 27.0, LSB, 1)
     assert result["raw_lsb"] == pytest.approx(4.0)
 
 
 @pytest.mark.parametrize("cold, hot, stale", [(5, 14, 6), (14, 5, 6), (6, 9, 2)])
 def test_stale_offset_takes_the_worse_end(cold, hot, stale):
-    result = offset.figures(preamp_lsb(cold, 8, hot), quiet_comparator(), 0.0, 27.0, LSB, 1)
+    result = offset.figures(preamp_lsb(cold, 8, hot), quiet_comparator(), 0.0, 0.0, 27.0, LSB, 1)
     assert result["stale_lsb"] == pytest.approx(stale)
 
 
 def test_corner_temperature_calibrates_at_that_temperature():
-    result = offset.figures(preamp_lsb(-6, 8, 20), quiet_comparator(), 0.0, 125.0, LSB, 1)
+    result = offset.figures(preamp_lsb(-6, 8, 20), quiet_comparator(), 0.0, 0.0, 125.0, LSB, 1)
     assert result["raw_lsb"] == pytest.approx(20.0)
     assert result["residual_lsb"] == 0.0
 
 
 def test_fixed_seed_repeats():
-    first = offset.figures(preamp_lsb(2.3, 4.6, 7.1), quiet_comparator(), 0.4 * LSB, 27.0, LSB, 5)
-    second = offset.figures(preamp_lsb(2.3, 4.6, 7.1), quiet_comparator(), 0.4 * LSB, 27.0, LSB, 5)
+    first = offset.figures(preamp_lsb(2.3, 4.6, 7.1), quiet_comparator(), 0.3 * LSB, 0.4 * LSB, 27.0, LSB, 5)
+    second = offset.figures(preamp_lsb(2.3, 4.6, 7.1), quiet_comparator(), 0.3 * LSB, 0.4 * LSB, 27.0, LSB, 5)
     assert first == second
 
 
@@ -71,7 +71,8 @@ def test_bad_preamp_output_fails(case):
 
 def test_figures_read_and_missing_fails():
     text = (CASES / "preamp_offset_known.txt").read_text()
-    assert read_figures(text, ["sample_noise_uvrms"]) == {"sample_noise_uvrms": 170.5}
+    assert read_figures(text, ["calibration_noise_uvrms", "sample_noise_uvrms"]) == {
+        "calibration_noise_uvrms": 159.5, "sample_noise_uvrms": 174.5}
     with pytest.raises(BenchDataError):
         read_figures(text, ["noise_uvrms"])
     with pytest.raises(BenchDataError):

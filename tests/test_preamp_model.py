@@ -72,20 +72,32 @@ def test_fit_recovers_n_and_ispec(celsius):
     assert specific_current == pytest.approx(2e-6, rel=1e-5)
 
 
-def test_anchored_fit_recovers_n_and_ispec():
+def test_fit_of_a_scaled_curve_moves_n_alone():
     current, measured = synthetic_curve(27.0, 1.3, 5e-6)
-    anchor = (current[12], measured[12])
-    slope_factor, specific_current = preamp.fit_inversion(27.0, current, measured, anchor=anchor)
-    assert slope_factor == pytest.approx(1.3, rel=1e-6)
+    slope_factor, specific_current = preamp.fit_inversion(27.0, current, 1.002 * measured)
+    assert slope_factor == pytest.approx(1.3 / 1.002, rel=1e-6)
     assert specific_current == pytest.approx(5e-6, rel=1e-5)
 
 
-def test_anchored_fit_passes_through_its_anchor():
+def test_fit_is_held_through_no_point():
     current, measured = synthetic_curve(27.0, 1.3, 5e-6)
-    anchor = (current[12], 1.01 * measured[12])
-    slope_factor, specific_current = preamp.fit_inversion(27.0, current, measured, anchor=anchor)
-    at_anchor = preamp.gm_over_id(27.0, slope_factor, specific_current, anchor[0])
-    assert at_anchor == pytest.approx(anchor[1], rel=1e-9)
+    bent = measured.copy()
+    bent[12] *= 1.01
+    slope_factor, specific_current = preamp.fit_inversion(27.0, current, bent)
+    error = preamp.law_error_pct(27.0, slope_factor, specific_current, current[12], bent[12])
+    assert -1.0 < error < -0.8
+
+
+def test_law_error_is_law_over_measured():
+    law = preamp.gm_over_id(125.0, 1.4, 2e-6, 3e-7)
+    assert preamp.law_error_pct(125.0, 1.4, 2e-6, 3e-7, law / 1.003) == pytest.approx(0.3, rel=1e-9)
+    assert preamp.law_error_pct(125.0, 1.4, 2e-6, 3e-7, law * 1.003) == pytest.approx(-0.299103, rel=1e-5)
+
+
+@pytest.mark.parametrize("measured", [0.0, -25.0, float("nan")])
+def test_law_error_rejects_a_bad_measurement(measured):
+    with pytest.raises(ValueError):
+        preamp.law_error_pct(27.0, 1.3, 5e-6, 1e-7, measured)
 
 
 def test_gm_over_id_in_weak_inversion_is_one_over_n_ut():

@@ -15,9 +15,9 @@ from model import dac, preamp
 CASES = Path(__file__).parent / "cases"
 NOMINAL = dac.Mim(area_capacitance=2e-15, edge_growth=0.15, matching=4.7e-3)
 VREF = 0.25
-QUIET = sndr.BlockFigures(offset_calibrating=0.0, offset_running=0.0, sample_noise=0.0,
-                          comparator_offset=0.0, comparator_noise=0.0, settle_error=0.0,
-                          settle_step=0.5)
+QUIET = sndr.BlockFigures(offset_calibrating=0.0, offset_running=0.0, calibration_noise=0.0,
+                          sample_noise=0.0, comparator_offset=0.0, comparator_noise=0.0,
+                          settle_error=0.0, settle_step=0.5)
 
 
 def pair(load_resistance):
@@ -45,8 +45,18 @@ def test_held_noise_of_one_lsb():
     # Signal 256^2/2 codes^2 against 1/12 + 1, 44.8 dB. The top plates add
     # 2 kT/C, 0.09 LSB rms, which leaves it near 44.8 dB.
     lsb = VREF / 512
-    values = run(measured=sndr.BlockFigures(0.0, 0.0, lsb, 0.0, 0.0, 0.0, 0.5))
+    values = run(measured=sndr.BlockFigures(0.0, 0.0, 0.0, lsb, 0.0, 0.0, 0.0, 0.5))
     assert values["sndr_db"] == pytest.approx(10 * math.log10(256 ** 2 / 2 / (1 / 12 + 1)), abs=0.4)
+
+
+def test_calibration_noise_stays_in_the_offset_word():
+    # Eight shorted conversions average one LSB of noise into the word, which
+    # moves the record's offset and leaves its SNDR at quantisation.
+    lsb = VREF / 512
+    values = run(measured=sndr.BlockFigures(0.0, 0.0, lsb, 0.0, 0.0, 0.0, 0.0, 0.5))
+    assert values["sndr_db"] == pytest.approx(55.9, abs=0.4)
+    assert values["calibration_noise_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert values["held_noise_lsb"] < 0.1
 
 
 def test_pair_compression_is_third_harmonic():
@@ -61,12 +71,12 @@ def test_slipped_group_fails_the_row():
 
 
 def test_seed_repeats():
-    measured = sndr.BlockFigures(0.0, 0.0, 2e-4, 0.0, 1e-4, 0.0, 0.5)
+    measured = sndr.BlockFigures(0.0, 0.0, 1.5e-4, 2e-4, 0.0, 1e-4, 0.0, 0.5)
     assert run(measured=measured, seed=4) == run(measured=measured, seed=4)
 
 
 def test_settle_error_not_below_its_step_fails():
-    measured = sndr.BlockFigures(0.0, 0.0, 0.0, 0.0, 0.0, 0.6, 0.5)
+    measured = sndr.BlockFigures(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.6, 0.5)
     with pytest.raises(ValueError):
         run(measured=measured)
 
