@@ -5,16 +5,25 @@ bethall drift: plate and preamp sensitivity over temperature
 
 .include drift_bench.spice
 
+* Without a hint for IBIAS the ops at ff, 1.98 V and -20 C fell back to
+* ngspice's transient op, whose 10 us ramp leaves the bias capacitors charging.
+.nodeset v(ibias)=0.55
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(ibias)
+
+* A step size of 0 switches off the transient op, so an op that does not
+* converge is an error instead of an unsettled bias.
+optran 1 1 1 0 10u 0
 
 * Field sweeps
 * "option temp" overrides the corner's .temp line for the rest of the run.
 * Each judged temperature takes the full span in 37.5 mT steps, which holds
 * the five points of the half span and the five of the full span. The 5 C
 * range is drift_range.sp.
-* Each point is an op from the last one. A dc sweep of the field at ff and
+* Each point is an op of its own, which ngspice starts afresh from the
+* nodeset and not from the last point. A dc sweep of the field at ff and
 * 1.98 V fell back to gmin and source stepping at most points and returned
 * bias states that moved from point to point. IBIAS is written beside each
 * point, and the post script rejects a temperature whose IBIAS moved.

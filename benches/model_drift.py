@@ -175,7 +175,7 @@ def measure():
         header_path = folder / f"sweep_header_{celsius:g}.spice"
         header_path.write_text(header_at(header, celsius))
         name = f"sweep_{celsius:g}"
-        output = blocks.require_dc(simulate(compose(SWEEP_DECK, header_path.resolve(), netlist), name, folder), name)
+        output = simulate(compose(SWEEP_DECK, header_path.resolve(), netlist), name, folder)
         points = read_points(output, celsius)
         transistor_slopes[celsius] = least_squares_slope(FIELDS_MT, curve_values(points, FIELDS_MT, celsius))
 

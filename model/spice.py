@@ -55,6 +55,13 @@ def simulate(text, name, folder):
     errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{name} failed: {errors[0] if errors else result.returncode}")
+    return require_dc(output, name)
+
+
+def require_dc(output, name):
+    """Reject a run whose operating point came from ngspice's transient fallback."""
+    if "transient op started" in output.lower():
+        raise SimulationError(f"{name}: an operating point fell back to a transient op, not a DC solution")
     return output
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import blocks, preamp
-from model.spice import SimulationError
+from model.spice import SimulationError, require_dc, simulate
 
 CASES = Path(__file__).parent / "cases"
 
@@ -139,9 +139,14 @@ def test_bad_operating_point_fails(name):
 
 def test_transient_operating_point_fails():
     with pytest.raises(SimulationError, match="transient"):
-        blocks.require_dc((CASES / "preamp_op_transient.txt").read_text(), "preamp_op_-20")
+        require_dc((CASES / "preamp_op_transient.txt").read_text(), "preamp_op_-20")
 
 
 def test_dc_operating_point_passes():
     output = (CASES / "preamp_op_garbled.txt").read_text()
-    assert blocks.require_dc(output, "preamp_op_27") == output
+    assert require_dc(output, "preamp_op_27") == output
+
+
+def test_simulation_that_falls_back_fails(tmp_path):
+    with pytest.raises(SimulationError, match="transient"):
+        simulate((CASES / "floating_node.sp").read_text(), "floating_node", tmp_path)

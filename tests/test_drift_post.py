@@ -73,6 +73,7 @@ def test_swapped_sign_everywhere_shows_in_sensitivity():
 
 def test_prints_figures_from_signoff_dir(tmp_path):
     (tmp_path / drift.SWEEP_FILE).write_text((CASES / "drift_known.txt").read_text())
+    (tmp_path / drift.LOG_FILE).write_text((CASES / "drift_log_dc.txt").read_text())
     completed = run(env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
     assert completed.returncode == 0, completed.stderr
     figures = printed(completed.stdout)
@@ -82,7 +83,7 @@ def test_prints_figures_from_signoff_dir(tmp_path):
 
 
 def test_range_option_prints_range_figures():
-    completed = run("--range", CASES / "drift_known.txt")
+    completed = run("--range", CASES / "drift_known.txt", CASES / "drift_log_dc.txt")
     assert completed.returncode == 0, completed.stderr
     figures = printed(completed.stdout)
     assert figures["sens_error_range_pct"] == pytest.approx(2.5, abs=1e-4)
@@ -92,7 +93,7 @@ def test_range_option_prints_range_figures():
 @pytest.mark.parametrize("arguments", [["drift_garbled.txt"], ["drift_no_125c.txt"],
                                        ["--range", "drift_no_85c.txt"], ["drift_bias_moved.txt"]])
 def test_bad_input_fails(arguments):
-    completed = run(*arguments[:-1], CASES / arguments[-1])
+    completed = run(*arguments[:-1], CASES / arguments[-1], CASES / "drift_log_dc.txt")
     assert completed.returncode != 0
     assert "drift.py:" in completed.stderr
     assert completed.stdout == ""
@@ -104,9 +105,22 @@ def test_moved_bias_state_is_named():
 
 
 def test_missing_file_fails(tmp_path):
-    completed = run(tmp_path / "absent.txt")
+    completed = run(tmp_path / "absent.txt", CASES / "drift_log_dc.txt")
     assert completed.returncode != 0
     assert "missing" in completed.stderr
+
+
+@pytest.mark.parametrize("log", ["drift_log_transient_op.txt", "absent.txt"])
+def test_transient_op_or_missing_log_fails(log):
+    completed = run(CASES / "drift_known.txt", CASES / log)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert ("transient op" if "transient" in log else "missing") in completed.stderr
+
+
+def test_sweep_without_its_log_fails():
+    completed = run(CASES / "drift_known.txt")
+    assert completed.returncode != 0
 
 
 def test_missing_signoff_dir_fails():

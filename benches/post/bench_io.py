@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.spice import SimulationError as BenchDataError  # noqa: E402,F401
-from model.spice import read_figures  # noqa: E402,F401
+from model.spice import read_figures, require_dc  # noqa: E402,F401
 
 
 def report(script, compute):

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import BenchDataError, report
+from bench_io import BenchDataError, report, require_dc
 
 SWEEP_FILE = "drift_sweep.txt"
+LOG_FILE = "run.log"
 HEADER = ["field", "celsius", "vdiff", "vbias"]
 
 REFERENCE_C = 27.0
@@ -115,20 +116,34 @@ def range_figures(sweep):
     }
 
 
+def read_log(path):
+    """The deck's log, which must show no transient operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing")
+    return require_dc(path.read_text(errors="replace"), str(path))
+
+
 def main(argv):
+    """drift.py [--range] [SWEEP LOG], by default the files in $SIGNOFF_DIR."""
     compute = figures
     if len(argv) > 1 and argv[1] == "--range":
         compute = range_figures
         argv = argv[:1] + argv[2:]
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / SWEEP_FILE
+    if len(argv) == 3:
+        path, log = Path(argv[1]), Path(argv[2])
+    elif len(argv) == 1 and os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        path, log = folder / SWEEP_FILE, folder / LOG_FILE
     else:
-        print("drift.py: no sweep file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print("drift.py: give the sweep file and the deck's log, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
 
-    return report("drift.py", lambda: compute(read_sweep(path)))
+    def compute_checked():
+        read_log(log)
+        return compute(read_sweep(path))
+
+    return report("drift.py", compute_checked)
 
 
 if __name__ == "__main__":
