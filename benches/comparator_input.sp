@@ -34,6 +34,9 @@ vhold_n   xcmpn.int_n  0  {v_int}
 hsense_p  sense_p   0  vhold_p  1
 hsense_n  sense_n   0  vhold_n  1
 
+* The output latch of the trial comparator starts from a defined state
+.nodeset v(cmpo_p)=0
+
 * The default reltol leaves a numerical offset of about 0.1 mV in the
 * decision, so the time steps are held ten times tighter than in the
 * other benches.
@@ -42,6 +45,10 @@ hsense_n  sense_n   0  vhold_n  1
 .control
 set num_threads=1
 save v(xcmpo.set) v(xcmpo.clear) v(stbo_d)
+
+* A step size of 0 switches off the transient op, so an op that does not
+* converge is an error instead of a latch left in between.
+optran 1 1 1 0 10u 0
 
 * ----------------------------------------------------------------------------
 * Integration time for a quarter LSB

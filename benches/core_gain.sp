@@ -30,9 +30,16 @@ xdut      vdd 0 inp inn outp outn ibias cal cal_b  bethall_preamp
 cdacp     outp      0  4.87p
 cdacn     outn      0  4.87p
 
+* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+.nodeset v(ibias)=0.55
+
 .control
 set num_threads=1
 save v(outp) v(outn)
+
+* A step size of 0 switches off the transient op, so an op that does not
+* converge is an error instead of an unsettled bias.
+optran 1 1 1 0 10u 0
 
 * Gain from a 4 mV differential span, vinp drives both inputs
 dc vinp -1m 1m 0.5m

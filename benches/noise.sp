@@ -43,12 +43,19 @@ xdut      vdd 0 hall_p hall_n outp outn ibias cal cal_b  bethall_preamp
 xdacp     vdd 0 outp vref top_p track track_b sample_b up up up up up up up up up  bethall_cdac
 xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up up  bethall_cdac
 
+* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+.nodeset v(ibias)=0.55
+
 * The loads' share was taken once from a noise summary at tt, 27 C: each of
 * the eight res_high_po segments adds 0.19 uVrms input-referred, so the poly
 * noise is present in these models.
 
 .control
 set num_threads=1
+
+* A step size of 0 switches off the transient op, so an op that does not
+* converge is an error instead of an unsettled bias.
+optran 1 1 1 0 10u 0
 
 * The band integrals are taken from the input-referred spectrum by the
 * trapezoid rule. ngspice's own total read NaN at ss, 1.62 V, -40 C while

@@ -15,6 +15,10 @@ bethall preamp_op: preamp operating point with its bias and DAC load
 set num_threads=1
 set numdgt=12
 
+* A step size of 0 switches off the transient op, so an op that does not
+* converge is an error instead of an unsettled bias.
+optran 1 1 1 0 10u 0
+
 * Zero field, temperature from the header's .temp line
 op
 

@@ -76,6 +76,9 @@ xchannel  vdd vss vref hall_p hall_n bias_en cal cal_b track track_b sample_b st
 .csparam v_half  = {vdd/2}
 .csparam lsb     = {2*vref/1024}
 
+* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+.nodeset v(xchannel.ibias)=0.55
+
 * The floating top plates and a 0.05% error on a 1.3 V output need tighter
 * tolerances than the defaults.
 .option reltol=1e-5 vntol=1e-7
@@ -83,6 +86,10 @@ xchannel  vdd vss vref hall_p hall_n bias_en cal cal_b track track_b sample_b st
 .control
 set num_threads=1
 save v(xchannel.outp) v(xchannel.outn) v(xchannel.sample_b_d)
+
+* A step size of 0 switches off the transient op, so an op that does not
+* converge is an error instead of an unsettled bias.
+optran 1 1 1 0 10u 0
 
 * Track and sample
 * The sample is read where the top-plate control starts to rise. The switch's

@@ -23,15 +23,15 @@ def case(name):
 # Slack
 # ----------------------------------------------------------------------------
 
-def test_worst_slack_of_both_corners():
+def test_worst_slack_of_every_corner():
     values = flow.slacks(case("flow_slack_known.rpt"))
-    assert values["setup_slack_ns"] == pytest.approx(18.5006)
+    assert values["setup_slack_ns"] == pytest.approx(18.2143)
     assert values["hold_slack_ns"] == pytest.approx(0.1565)
 
 
 def test_worst_slack_with_corners_swapped():
     values = flow.slacks(case("flow_slack_swapped.rpt"))
-    assert values["setup_slack_ns"] == pytest.approx(18.5006)
+    assert values["setup_slack_ns"] == pytest.approx(18.2143)
     assert values["hold_slack_ns"] == pytest.approx(0.1565)
 
 
@@ -42,6 +42,11 @@ def test_negative_slack_keeps_its_sign():
 def test_missing_corner_fails():
     with pytest.raises(flow.BenchDataError, match="hold_slack_ns at fast"):
         flow.slacks(case("flow_slack_no_fast_hold.rpt"))
+
+
+def test_report_without_the_cold_corner_fails():
+    with pytest.raises(flow.BenchDataError, match="setup_slack_ns at cold, hold_slack_ns at cold"):
+        flow.slacks(case("flow_slack_no_cold.rpt"))
 
 
 def test_garbled_slack_fails():
@@ -103,6 +108,7 @@ def test_script_prints_figures_and_fails_without_report(tmp_path):
     reports = work_folder(tmp_path)
     done = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 0
+    assert "setup_slack_ns = 18.2143" in done.stdout
     assert "hold_slack_ns = 0.1565" in done.stdout
     assert "route_violations = 0" in done.stdout
     assert "power_uw = 17.2" in done.stdout

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from bench_io import BenchDataError, report
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "cold", "fast")
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
 POWER_CORNER = "fast"
 PERIOD_NS = 500.0
@@ -35,7 +35,7 @@ def number(text, what):
 
 
 def slacks(text):
-    """Worst setup and hold slack over the slow and fast corners, in ns.
+    """Worst setup and hold slack over the hot and cold slow corners and the fast one, in ns.
 
     Each line of the report is 'NAME CORNER VALUE'. OpenSTA gives a slack of
     about 1e30 when no path is constrained, so a slack beyond the period
