@@ -119,7 +119,7 @@ def figures(parameters, measured, capacitors, mim, vref, seed, points=POINTS):
         "preamp_gain": gain,
         "held_noise_lsb": held_noise / lsb,
         "calibration_noise_lsb": calibration_noise / lsb,
-        "preamp_noise_input_uvrms": 1e6 * measured.sample_noise / gain,
+        "sample_noise_input_uvrms": 1e6 * measured.sample_noise / gain,
         "top_plate_noise_uvrms": 1e6 * top_noise,
         "comparator_noise_lsb": measured.comparator_noise / lsb,
         "settle_fraction_ppm": 1e6 * fraction,

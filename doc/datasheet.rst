@@ -460,8 +460,9 @@ table gives each part and the source of its parameters.
    * - held noise (tracking.py)
      - preamp output noise with the DAC in track, and 2 kT/C of the top
        plates
-     - .noise of the preamp into its DAC (a .noise estimate), the DAC's
-       capacitance
+     - .noise of the preamp into its DAC (a .noise estimate), in
+       calibration mode for the calibration conversions and in run mode
+       with the plate's arms for converted samples, the DAC's capacitance
    * - DAC (dac.py)
      - C = Ca (W + dW)(L + dW) m a group, sigma = A/sqrt(area)
      - W, L and m of every capacitor of bethall_cdac read from the netlist,
@@ -481,14 +482,20 @@ table gives each part and the source of its parameters.
      - sum of eight codes, three fractional bits, rounding, saturation
      - the RTL, bit for bit
 
-The model's gain at each temperature is computed from these equations, not
-taken from the pair's simulated gain, so model_drift compares the equations
-with the transistors. The decks of the model hold IBIAS with a nodeset and
-fail any run whose operating point fell back to ngspice's transient op
-(doc/notes/model_drift_transient_op.rst). The fitted slope factor at the
-pair's operating point is 1.52 to 1.54 and the fitted inversion coefficient
-0.03 to 0.06, while the drift bench's printed pair_ic_125c assumes the
-kit's weak-inversion slope factor of 1.37 and reads 0.16.
+The model's gain at each temperature is computed from these equations. n
+and I_spec are fitted to the sweep points within a factor of two of the
+pair's operating current, and the fit is not held through the simulated
+operating point, so the model's gm carries the gm/I_D law's own error
+against the device (doc/notes/model_gm_anchor.rst). The model_drift bench
+prints the worst of that error as gm_id_error_pct beside error_pct. At tt
+on the extracted core the law reads +0.29, +0.22 and +0.15 % against the
+device at -40, 27 and 125 C, and the model's drift agrees with the
+transistors' to 0.030 %. The decks of the model hold IBIAS with a nodeset
+and switch off ngspice's transient op, and the scripts fail any run whose
+log shows one (doc/notes/model_drift_transient_op.rst). The fitted slope
+factor at tt is 1.51 to 1.53 and the inversion coefficient 0.03 to 0.06,
+while the drift bench's printed pair_ic_125c assumes the kit's
+weak-inversion slope factor of 1.37 and reads 0.16.
 
 11. Sequencer verification and flow
 ===================================
