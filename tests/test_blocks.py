@@ -26,6 +26,14 @@ def test_extracted_side_counts_fingers_and_skips_dummies():
     assert device.value("w") == 25
 
 
+def test_merged_side_is_one_device_of_summed_width():
+    device, count = blocks.pair_side(*cell("preamp_merged.spice"))
+    assert device.name == "X2"
+    assert count == 1
+    assert device.value("w") == 75
+    assert device.line("xpair", ("d", "g", "s", "0")).endswith("w=75 l=3 nf=3")
+
+
 def test_schematic_side_counts_copies():
     device, count = blocks.pair_side(*cell("preamp_schematic.spice"))
     assert device.name == "XM1A"
