@@ -13,5 +13,13 @@ latch from a defined state, and every one of them switches the transient op
 off with "optran 1 1 1 0 10u 0", so an op that does not converge is an
 ngspice error that voids the run. The drift post script also reads the
 deck's log and fails it on "Transient op started", and so does every block
-simulation of the model. The figures at tt, slow and fast are those of the
-runs before the change.
+simulation of the model.
+
+With the fallback off, drift_range at fast stopped with eight field points
+from -30 to -25 C whose op did not converge by Newton, gmin stepping or
+source stepping, with or without the nodeset. A nodeset of 0.57 to 0.60 V,
+more gmin or source steps, itl1 = 500 and a fresh deck at -25 C all failed
+in the same way. The deck now sets gmin to 1e-11 S, with which every point
+converges without the fallback. The output moves by 0.006 %, and the range
+figure reads 0.640 % at tt (0.641 % before) and 0.700 % at fast, worst at
+125 C as before.
