@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks
-from model.spice import SimulationError
+from model import blocks, preamp
+from model.spice import SimulationError, require_dc, simulate
 
 CASES = Path(__file__).parent / "cases"
 
@@ -24,6 +24,14 @@ def test_extracted_side_counts_fingers_and_skips_dummies():
     assert device.name == "X1"
     assert count == 3
     assert device.value("w") == 25
+
+
+def test_merged_side_is_one_device_of_summed_width():
+    device, count = blocks.pair_side(*cell("preamp_merged.spice"))
+    assert device.name == "X2"
+    assert count == 1
+    assert device.value("w") == 75
+    assert device.line("xpair", ("d", "g", "s", "0")).endswith("w=75 l=3 nf=3")
 
 
 def test_schematic_side_counts_copies():
@@ -88,6 +96,26 @@ def test_fit_window_keeps_a_factor_of_two():
     assert np.allclose(gm_over_id, 25.0)
 
 
+def law_fit():
+    _, current, gm = blocks.read_sweep(CASES / "pair_sweep_law.txt")
+    return current[30], preamp.fit_inversion(27.0, *blocks.fit_window(current, gm, current[30]))
+
+
+def test_fit_of_a_law_sweep_recovers_n_and_ispec():
+    operating, (slope_factor, specific_current) = law_fit()
+    assert operating == pytest.approx(0.24e-6, rel=1e-9)
+    assert slope_factor == pytest.approx(1.45, rel=1e-6)
+    assert specific_current == pytest.approx(2e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("device, error_pct", [(1.0, 0.0), (1.0025, -0.249377), (0.9975, 0.250627)])
+def test_law_error_against_the_device_keeps_its_sign(device, error_pct):
+    operating, (slope_factor, specific_current) = law_fit()
+    measured = device * preamp.gm_over_id(27.0, 1.45, 2e-6, operating)
+    error = preamp.law_error_pct(27.0, slope_factor, specific_current, operating, measured)
+    assert error == pytest.approx(error_pct, abs=1e-5)
+
+
 @pytest.mark.parametrize("name", ["pair_sweep_nan.txt", "pair_sweep_garbled.txt",
                                   "pair_sweep_short_row.txt", "no_such_sweep.txt"])
 def test_bad_sweep_fails(name):
@@ -119,9 +147,14 @@ def test_bad_operating_point_fails(name):
 
 def test_transient_operating_point_fails():
     with pytest.raises(SimulationError, match="transient"):
-        blocks.require_dc((CASES / "preamp_op_transient.txt").read_text(), "preamp_op_-20")
+        require_dc((CASES / "preamp_op_transient.txt").read_text(), "preamp_op_-20")
 
 
 def test_dc_operating_point_passes():
     output = (CASES / "preamp_op_garbled.txt").read_text()
-    assert blocks.require_dc(output, "preamp_op_27") == output
+    assert require_dc(output, "preamp_op_27") == output
+
+
+def test_simulation_that_falls_back_fails(tmp_path):
+    with pytest.raises(SimulationError, match="transient"):
+        simulate((CASES / "floating_node.sp").read_text(), "floating_node", tmp_path)
