@@ -11,6 +11,14 @@ from model.spice import SimulationError as BenchDataError  # noqa: E402,F401
 from model.spice import read_figures, require_dc  # noqa: E402,F401
 
 
+def check_log(path):
+    """The deck's log, which must exist and show no transient operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing")
+    return require_dc(path.read_text(errors="replace"), str(path))
+
+
 def report(script, compute):
     """Print the figures as 'name = value', or the error; return the exit code."""
     try:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import BenchDataError, report, require_dc
+from bench_io import BenchDataError, check_log, report
 
 SWEEP_FILE = "drift_sweep.txt"
 LOG_FILE = "run.log"
@@ -116,14 +116,6 @@ def range_figures(sweep):
     }
 
 
-def read_log(path):
-    """The deck's log, which must show no transient operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing")
-    return require_dc(path.read_text(errors="replace"), str(path))
-
-
 def main(argv):
     """drift.py [--range] [SWEEP LOG], by default the files in $SIGNOFF_DIR."""
     compute = figures
@@ -140,7 +132,7 @@ def main(argv):
         return 2
 
     def compute_checked():
-        read_log(log)
+        check_log(log)
         return compute(read_sweep(path))
 
     return report("drift.py", compute_checked)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import BenchDataError, report
+from bench_io import BenchDataError, check_log, report
 
 STEP_FILE = "stability_steps.txt"
 LOG_FILE = "run.log"
@@ -20,15 +20,6 @@ STOP_S = 30e-6
 
 # A response smaller than this is no step at all (V)
 SMALLEST_STEP_V = 1e-6
-
-
-def check_log(path):
-    """Reject a run whose operating point came from ngspice's transient fallback."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing")
-    if "transient op started" in path.read_text(errors="replace").lower():
-        raise BenchDataError("the operating point fell back to a transient op, not a DC solution")
 
 
 def read_steps(path):
