@@ -1,0 +1,4 @@
+* A pair finger that gives no length
+.subckt bethall_preamp VDD VSS INP INN OUTP OUTN IBIAS CAL CAL_B
+X0 OUTN gp tail VSS sky130_fd_pr__nfet_01v8 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25
+.ends bethall_preamp
