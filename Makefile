@@ -7,9 +7,12 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/sequencer/bethall_sequencer.vvp
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS   := build/gds/bethall_bias.gds build/gds/bethall_preamp.gds
+CORE      := bethall_bias bethall_preamp
+LAYOUTS   := $(CORE:%=build/gds/%.gds)
+EXTRACTED := $(CORE:%=build/extracted/%.spice)
+MERGED    := $(CORE:%=build/merged/%.spice)
 
-.PHONY: all setup netlists sequencer layout layout-png signoff test plots drift-schematic crossings clean
+.PHONY: all setup netlists sequencer gds layout layout-png signoff test plots drift-schematic crossings clean
 
 all: netlists sequencer layout
 
@@ -31,16 +34,27 @@ $(SEQUENCER): rtl/bethall_sequencer.sv rtl/bethall_sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s bethall_sequencer_cosim $^
 
-# Magic exits 0 after a script error, so both GDS files are checked
-layout: $(LAYOUTS)
+# The drawn core and the extracted netlists that the benches simulate
+gds: $(LAYOUTS)
 
+layout: $(MERGED)
+
+# Magic exits 0 after a script error, so both GDS files are checked
 $(LAYOUTS) &: layout/bethall_core.tcl
 	@mkdir -p build/gds
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bethall_core.tcl < /dev/null > build/gds/magic.log 2>&1
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds, see build/gds/magic.log"; exit 1; }; done
 
-layout-png: layout
+# Magic's flat extraction, which fails when a cell does not match its schematic
+$(EXTRACTED) &: $(LAYOUTS) $(CORE:%=build/netlist/%.spice)
+	signoff extract signoff/core.toml $(CORE)
+
+# Magic gives each finger its own device, which slows the transients threefold
+build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.py
+	python3 tools/merge_fingers.py $< $@
+
+layout-png: gds
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUTS) --output doc/figures/core_layout.png
 
 # Every configuration in signoff/, where SIGNOFF FAIL fails the target
