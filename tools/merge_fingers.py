@@ -143,7 +143,7 @@ def merge(text):
         raise NetlistError(f"subcircuit {cell} has no .ends")
     if not counts:
         raise NetlistError("the netlist holds no subcircuit")
-    return "\n".join(output) + "\n", counts
+    return "\n".join(["* Parallel MOS fingers merged by merge_fingers.py", *output]) + "\n", counts
 
 
 def main():
