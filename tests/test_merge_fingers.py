@@ -73,7 +73,7 @@ def test_length_width_model_and_bulk_keep_devices_apart():
 
 # Netlists that must fail
 
-@pytest.mark.parametrize("name", ["merge_garbled.spice", "merge_no_length.spice"])
+@pytest.mark.parametrize("name", ["merge_garbled.spice", "merge_no_length.spice", "merge_no_bulk.spice"])
 def test_unreadable_finger_fails(name):
     with pytest.raises(merge_fingers.NetlistError):
         merged(name)

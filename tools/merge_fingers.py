@@ -26,15 +26,15 @@ def spice_number(text):
 
 
 def logical_lines(text):
-    """Lines with their + continuations joined."""
+    """Line numbers and lines, with their + continuations joined."""
     lines = []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
             if not lines:
                 raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
+            lines[-1][1] += " " + line[1:].strip()
         else:
-            lines.append(line.rstrip())
+            lines.append([number, line.rstrip()])
     return lines
 
 
@@ -51,7 +51,10 @@ def read_mos(words, number):
         key = key.lower()
         if not equals or key not in MOS_KEYS or key in sizes:
             raise NetlistError(f"line {number}: unexpected {word!r} on {name}")
-        sizes[key] = spice_number(text)
+        try:
+            sizes[key] = spice_number(text)
+        except NetlistError as error:
+            raise NetlistError(f"line {number}: {name} {error}") from None
     missing = [key for key in MOS_KEYS if key not in sizes]
     if missing:
         raise NetlistError(f"line {number}: {name} gives no {', '.join(missing)}")
@@ -97,8 +100,9 @@ def merge(text):
     groups = {}
     places = {}
 
-    for number, line in enumerate(logical_lines(text), 1):
+    for number, line in logical_lines(text):
         words = line.split()
+        models = [index for index, word in enumerate(words) if MOS_MODEL.match(word)]
         if not words or words[0].startswith("*"):
             output.append(line)
             continue
@@ -125,7 +129,9 @@ def merge(text):
         elif keyword.startswith("c") and len(words) == 4:
             spice_number(words[3])
             output.append(line)
-        elif keyword.startswith("x") and len(words) >= 6 and MOS_MODEL.match(words[5]):
+        elif keyword.startswith("x") and models:
+            if models != [5]:
+                raise NetlistError(f"line {number}: {words[0]} does not have four nodes and one model")
             key, name, sizes = read_mos(words, number)
             counts[cell][0] += 1
             if key in places:
