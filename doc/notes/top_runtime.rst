@@ -2,7 +2,7 @@ Top transient limited by the extracted fingers
 ==============================================
 
 The top bench simulates 93 us of the whole channel on the extracted core. It
-took 20 to 21 minutes a corner on one core, against the plan's 10, because
+took 17 to 21 minutes a corner on one core, against the plan's 10, because
 Magic extracts each finger as a device of its own. The preamp held 375
 devices and the generator 173, so the deck held 671 subcircuit instances and
 4472 circuit equations, since each BSIM4 instance adds internal nodes.
@@ -80,22 +80,49 @@ stability phase_margin_deg      60.846            60.846
 stability loop_gain_core_db     81.462            81.462
 =============================== ================= ===============
 
+The drift_mismatch row's ten samples at tt spread alike on both netlists,
+though each draws its own values, since the merged netlist holds fewer
+devices. Magic's netlist gave 0.41 to 1.92% (sigma 0.50) and the merged one
+0.32 to 1.96% (sigma 0.58). The planted start-up fault still lifts SU to
+132 mV at 1.98 V and -40 C on the merged netlist, where the row allows 50.
+
 The run times below are wall times of ``signoff sim`` on one core, on a
-machine that other simulations loaded with 5 to 13 processes on 8 cores.
+machine that other simulations loaded with 1 to 13 processes on 8 cores.
+Repeated runs of one deck differed by up to a fifth, so the merged netlist
+gives a range of two runs.
 
 =========== ================= ===============
 Top corner  Magic's fingers   Fingers merged
 =========== ================= ===============
-tt          20.4 min          7.2 min
-slow        21.0 min          8.9 min
+tt          20.4 min          7.2 to 7.6 min
+slow        21.0 min          6.9 to 8.9 min
 fast        16.6 min          5.1 min
 =========== ================= ===============
+
+The other benches run as follows on the merged netlist, also on one core.
+The offset bench's time is that of its 30 samples, 16 to 19 s each.
+
+=============== ========== ==========
+Bench           tt         slow
+=============== ========== ==========
+offset          9.5 min    8.2 min
+drift_range     3.5 min
+drift           36 s
+model_drift     71 s       77 s
+sndr            32 s       38 s
+stability       24 s
+noise           24 s
+settle          28 s       23 s
+startup         17 s
+comparators     10 s
+=============== ========== ==========
 
 4. Other levers
 ===============
 
-The first 35 us of the merged deck at tt were run with one change each. KLU
-gave 85.8 s against 114.9 s in one pair of runs and 98.2 s against 86.5 s in
-the next, so its gain is lost in the machine's load. Bridge edges of 1 ns
-instead of 100 ps gave 3% more time points. A reltol of 1e-3 halved the time
-points, but moves codes (top_reltol.rst). None of these was taken.
+The first 35 us of the merged deck at tt were run with one change each.
+KLU cut the time spent factoring and solving from 18 to 22 s to 12 to 13 s,
+about 7% of a run, which is less than the spread between repeated runs.
+Bridge edges of 1 ns instead of 100 ps gave 3% more time points. A reltol of
+1e-3 halved the time points but moves codes (top_reltol.rst). None of these
+was taken. The deck already saves only the vectors that it measures.
