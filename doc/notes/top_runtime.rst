@@ -88,15 +88,15 @@ devices. Magic's netlist gave 0.41 to 1.92% (sigma 0.50) and the merged one
 
 The run times below are wall times of ``signoff sim`` on one core, on a
 machine that other simulations loaded with 1 to 13 processes on 8 cores.
-Repeated runs of one deck differed by up to a fifth, so the merged netlist
-gives a range of two runs.
+Repeated runs of one deck differed by up to a third, so the merged netlist
+gives the range of two runs.
 
 =========== ================= ===============
 Top corner  Magic's fingers   Fingers merged
 =========== ================= ===============
 tt          20.4 min          7.2 to 7.6 min
 slow        21.0 min          6.9 to 8.9 min
-fast        16.6 min          5.1 min
+fast        16.6 min          5.1 to 6.6 min
 =========== ================= ===============
 
 The other benches run as follows on the merged netlist, also on one core.
