@@ -43,7 +43,9 @@ times them is their sum. Every capacitor, resistor, bipolar and net is kept.
 The preamp falls to 15 instances and the generator to 110. The Makefile
 builds the merged netlists from Magic's extraction with the layout, and
 signoff/bethall.toml names them as the core's extraction, which signoff's
-match accepts. signoff/core.toml still simulates Magic's own netlist.
+match accepts. signoff/core.toml still simulates Magic's own netlist. Its
+planted layout fault builds with ``make gds``, because the extraction stops
+at a layout that does not match its schematic.
 
 m alone would give all copies one draw of one finger's sigma. A summed W
 with nf was exact at tt, but moved the drain current by 0.3% at ss, because
