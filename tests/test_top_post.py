@@ -94,6 +94,7 @@ def test_short_row_fails():
 
 def test_script_prints_figures_and_fails_without_file(tmp_path):
     write(tmp_path / "top_codes.txt", *waveform([250, -262, -1]))
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
     done = subprocess.run([sys.executable, SCRIPT], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode == 0
     assert "gain_error_pct = 0" in done.stdout
@@ -101,3 +102,15 @@ def test_script_prints_figures_and_fails_without_file(tmp_path):
     (tmp_path / "top_codes.txt").unlink()
     done = subprocess.run([sys.executable, SCRIPT], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_script_fails_on_transient_op_or_missing_log(tmp_path):
+    write(tmp_path / "top_codes.txt", *waveform([256, -256, 0]))
+    (tmp_path / "run.log").write_text("Warning: singular matrix\nTransient op started\n")
+    done = subprocess.run([sys.executable, SCRIPT], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "transient op" in done.stderr
+    (tmp_path / "run.log").unlink()
+    done = subprocess.run([sys.executable, SCRIPT], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "run.log is missing" in done.stderr

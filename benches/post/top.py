@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import BenchDataError, report
+from bench_io import BenchDataError, check_log, report
 
 CODE_BITS = 10
 HALF_SCALE_LSB = 256
@@ -78,9 +78,15 @@ def figures(time, vectors, settle=100e-9):
     }
 
 
+def checked_figures(folder):
+    """Figures of a run whose transient started from a DC operating point."""
+    check_log(folder / "run.log")
+    return figures(*read_columns(folder / "top_codes.txt"))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    return report("top.py", lambda: figures(*read_columns(folder / "top_codes.txt")))
+    return report("top.py", lambda: checked_figures(folder))
 
 
 if __name__ == "__main__":
