@@ -97,16 +97,19 @@ drift-schematic: all
 
 # Crossing corners, outside CI: one bench at a time at every crossing corner,
 # logged under build/crossings, nominal only (BENCHES=drift settle ... narrows the set)
-CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' benches/crossings.toml)
+CROSSINGS := $(shell awk -F' *= *' '/^name/ {gsub(/"/, "", $$2); n = $$2} /^vdd/ {v = $$2} /^temp/ {print n ":" v ":" $$2}' benches/crossings.toml)
 BENCHES   ?= startup stability drift noise
 
+# Each crossing is already at a supply and temperature end, so the rows'
+# other ends (at = ...) are not run again there
 crossings: all
 	@mkdir -p build/crossings
 	for bench in $(BENCHES); do \
-		for corner in $(CROSSINGS); do \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+		for entry in $(CROSSINGS); do \
+			corner=$${entry%%:*}; rest=$${entry#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --at vdd=$$vdd --at temp=$$temp \
 				> build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner failed"; \
-			grep -h "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; \
+			grep -h "^$$bench $$corner" build/crossings/$$bench.$$corner.log; \
 		done; \
 	done
 

@@ -9,8 +9,18 @@ the plan added case S1. The first transistor cut was then read and run at the
 locked corners and at crossings outside them (R10 to R13), and the revised
 plan was read once more (R14 to R18). Cases found while repairing these are
 entered as B1 and L1, and those found while building the model and
-the flow as M1 and F1. The table gives the failing case, its severity, the fix
-and the bench or run that covers it. Every covering bench is built and runs in CI.
+the flow as M1 and F1. The design that first ended in SIGNOFF PASS was read
+once more as netlists, layout script, model and benches, with the disputed
+cases rerun (R19 to R26). The table gives the failing case, its severity, the
+fix and the bench or run that covers it. Every covering bench is built and
+runs in CI.
+
+Findings R20 to R23 of that reading are not repaired yet. A1's loads run near
+their saturation voltage at fs and 125 C (R20, 67.5 dB of loop gain), the
+sensitivity moves by 2.3 to 3.2 % between 1.62 and 1.98 V (R21), ten drift
+samples reach 1.96 % of the 2 % limit (R22), and the PTAT and CTAT mirror
+row and the output mirror are not common-centroid (R23). Each stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +230,57 @@ and the bench or run that covers it. Every covering bench is built and runs in C
      - The gate check constrains CLK at the gate with a setup data check
        against COMPARE, which OpenSTA pairs on the same edge.
      - flow bench (rows setup_slack and hold_slack)
+   * - R19
+     - The stability bench broke the CTAT loop at RLOOPC (PCA to PC), but CC
+       ran from PCA to RCT, so one path of the loop stayed closed. Broken at
+       MC1's gate the loop had 43.0 deg at tt and 36.4 deg at fast where the
+       bench printed 60.8 and 47.2 deg, and a 20 nA step into RCT overshot by
+       20 and 26 %.
+     - serious
+     - RLOOPC lies in series with MC1's gate (RCT to RCTG), which every path
+       of the loop passes, PCA and PC are one net, and CC is 0.8 pF. The bench
+       prints each loop's closed-loop step overshoot beside its margin.
+     - stability bench (row stability, printed overshoot_ctat_pct and
+       overshoot_core_pct), the crossing record, planted fault
+       bias_ctat_compensation
+   * - R24
+     - The fit of n and I_spec at each temperature was held through the
+       simulated gm/I_D point of the pair, so the model's gm was the simulated
+       one and model_drift could only see r_o, R_L and compression.
+     - moderate
+     - The fit runs over the sweep window without an anchor, and the bench
+       prints the law's own gm/I_D error against the device beside
+       error_pct.
+     - model_drift bench (row model_drift, printed gm_id_error_pct)
+   * - R25
+     - The top transient took about 20 minutes a corner on the extracted core
+       against its 30-minute limit, and a clean clone on a busy machine timed
+       out at tt and slow.
+     - serious
+     - Magic's extraction gives each finger a device (671 in the top deck).
+       tools/merge_fingers.py merges fingers that share every terminal,
+       model, L and W into one device with m and mult equal to the finger
+       count, which keeps the sigma of the whole gate area. The deck falls to
+       248 devices and the top transient to 5 to 9 minutes a corner.
+     - run times of the whole sign-off in the datasheet, signoff's match of
+       the merged netlists against the schematics
+   * - R26
+     - Smaller cases. The SNDR model's held noise was taken in calibration
+       mode with a silent plate (159.7 against 174.3 uV). Three DC decks
+       accepted ngspice's transient operating point. The flow's slow library
+       was hot, although the cold one is slower at 1.60 V. The reset
+       testbench's comment promised three codes and it ran two. The pair's
+       channels shared one track order, so OUTP coupled 24 fF to GP and OUTN
+       under 1 fF to GN. The pnp array reached VSS through one li1 path.
+       ``make test`` failed without PDK_ROOT.
+     - minor
+     - Held noise in run mode with the plate's arms. A nodeset on IBIAS in
+       every deck whose figure rests on an operating point, the transient
+       fallback switched off, and every post script and model run that reads
+       a log fails on "Transient op started". The flow times ss_n40C_1v60 as
+       well. The reset test runs to three codes. Mirrored track orders on the
+       pair rows (9.5 and 9.6 fF). A metal1 ring mesh with VSS drops around
+       the pnp array. The Makefile defaults the kit's folders and names a
+       missing kit.
+     - sndr, offset, drift, drift_range, stability, top, logic and flow
+       benches, LVS in signoff/core.toml, ``make test`` in a fresh shell
