@@ -5,10 +5,6 @@ bethall drift: plate and preamp sensitivity over temperature
 
 .include drift_bench.spice
 
-* Without a hint for IBIAS the ops at ff, 1.98 V and -20 C fell back to
-* ngspice's transient op, whose 10 us ramp leaves the bias capacitors charging.
-.nodeset v(ibias)=0.55
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(ibias)

@@ -55,3 +55,12 @@ xrep      rep_d rep_g rep_s 0  sky130_fd_pr__nfet_01v8  L=3 W=750 nf=15
 * DAC load in track
 xdacp     vdd 0 outp vref top_p track track_b sample_b up up up up up up up up up  bethall_cdac
 xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up up  bethall_cdac
+
+* Bias hint
+* Without it the ops at ff, 1.98 V and -20 C fell back to ngspice's transient
+* op, whose 10 us ramp leaves the bias capacitors charging. With the hint
+* alone, Newton, gmin and source stepping still failed at field points from
+* -30 to -20 C at ff. A gmin of 1e-11 S lets every one converge and moves the
+* output by 0.006%.
+.nodeset v(ibias)=0.55
+.option gmin=1e-11

@@ -5,15 +5,6 @@ bethall drift range: sensitivity from -40 to 125 C in 5 C steps
 
 .include drift_bench.spice
 
-* Without a hint for IBIAS the ops at ff, 1.98 V and -20 C fell back to
-* ngspice's transient op, whose 10 us ramp leaves the bias capacitors charging.
-* With the hint alone, Newton, gmin and source stepping still failed at some
-* field points from -30 to -20 C there. A gmin of 1e-11 S lets every one
-* converge. It moves the output by 0.006% and the range figure at tt by
-* under 0.001%.
-.nodeset v(ibias)=0.55
-.option gmin=1e-11
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(ibias)

@@ -5,12 +5,6 @@ bethall preamp_op: preamp operating point with its bias and DAC load
 
 .include drift_bench.spice
 
-* Without a hint for IBIAS, Newton, gmin and source stepping all failed at
-* ff and -20 C, and ngspice fell back to a transient op that left the bias
-* capacitors charging (3% in the tail current). The script rejects any run
-* that still takes a transient op.
-.nodeset v(ibias)=0.55
-
 .control
 set num_threads=1
 set numdgt=12
