@@ -9,11 +9,13 @@ against PMOS, because the bias generator sets PMOS mirrors against NMOS sinks
 and its start-up compares a PMOS pull-up with an NMOS sense device. Each
 block's shortest benches ran once at every crossing, outside CI, with
 ``make crossings BENCHES="..."``, which calls
-``signoff sim benches/crossings.toml BENCH --corner NAME`` without mismatch.
-The runs of 2026-12-20 and 21 simulate the extracted netlists of the drawn
-core (bethall_bias and bethall_preamp, capacitance only) with the schematics
-of the DAC and the comparator. The rows tt, slow and fast are the sign-off
-corners, run the same way with ``signoff sim signoff/bethall.toml``.
+``signoff sim benches/crossings.toml BENCH --corner NAME`` without mismatch
+at the corner's own supply and temperature. The runs simulate the extracted
+netlists of the drawn core (bethall_bias and bethall_preamp, capacitance
+only, fingers merged) with the schematics of the DAC and the comparator.
+Each section names the commit that its runs were made on. The rows tt, slow
+and fast are the sign-off corners from the whole run of ea59f8f on
+2026-12-21.
 
 1. Corners
 ==========
@@ -42,43 +44,54 @@ fs_198_125            fs      1.98 V   125 C   typical
 =================
 
 The startup bench starts the generator from EN and from a supply ramp with
-EN low, and the stability bench opens both loops across their break
-resistors. The table gives the slower of the two start-up cases, the output
-current, the worse phase margin, A1's loop gain and offset at its operating
-point, and the start-up node SU, which must fall to near ground once the
-core runs. The limits are 20 us (startup), 45 deg (stability), 50 mV
-(startup_release) and 70 dB (a1_gain). In CI the rows startup_release and
-a1_gain also take the sign-off corners to the other supply and temperature
-ends.
+EN low. The stability bench breaks each loop at a resistor that every path
+of the loop passes, RLOOPA before the PTAT mirror gates (PG) and RLOOPC
+before the gate of A2's input MC1 (RCTG), and it steps 20 nA into VA and
+into RCT in a closed-loop transient as an independent check of each margin.
+The table gives the slower of the two start-up cases, the output current,
+each loop's phase margin and step overshoot, A1's loop gain and offset at
+its operating point, and the start-up node SU, which must fall to near
+ground once the core runs. The limits are 20 us (startup), 45 deg
+(stability), 50 mV (startup_release) and 70 dB (a1_gain). In CI the rows
+startup_release and a1_gain also take the sign-off corners to the other
+supply and temperature ends. The crossings ran on 2026-12-21 on commit
+7071f7b, each at its own supply and temperature only (``--at``), and the
+rows tt, slow and fast are from the whole run of ea59f8f. Both simulate the
+extracted core with its fingers merged.
 
-======================= ======== ======== ======== ========= ========= ========
-Corner                  Settle   IBIAS    Phase    A1 gain   A1 offset SU
-                        (us)     (uA)     (deg)    (dB)      (mV)      (mV)
-======================= ======== ======== ======== ========= ========= ========
-tt                      4.60     10.02    60.8     81.5      0.017     18.9
-slow                    6.99     7.03     66.2     80.6      0.011     10.9
-fast                    6.28     19.41    47.2     74.8      0.111     29.1
-ss_162_m40              5.70     7.97     64.9     80.8      0.010     9.9
-ff_162_125              11.64    16.37    49.8     74.5      0.080     15.7
-ss_162_m40_rclow        4.61     9.31     63.4     81.0      0.010     8.9
-ff_162_125_rchigh       14.13    14.40    53.0     74.2      0.064     17.1
-sf_162_m40              4.46     7.86     64.8     80.9      0.008     9.4
-sf_162_125              10.71    16.45    52.4     82.8      0.045     11.7
-sf_198_m40              7.83     8.12     65.2     81.2      0.015     27.6
-sf_198_125              6.15     16.72    52.6     83.0      0.048     25.2
-fs_162_m40              8.89     7.98     64.8     79.4      0.016     13.1
-fs_162_125              13.25    16.72    53.5     67.5      0.256     15.2
-fs_198_m40              7.41     8.22     65.1     79.6      0.023     35.8
-fs_198_125              9.99     17.00    53.5     67.5      0.263     30.8
-======================= ======== ======== ======== ========= ========= ========
+====================== ========= ========= ========= ========= ========= ========= ========= ========= =========
+Corner                 Settle    IBIAS     A1        CTAT      A1 step   CTAT      A1 gain   A1        SU
+                       (us)      (uA)      (deg)     (deg)     (%)       step (%)  (dB)      offset    (mV)
+                                                                                             (mV)
+====================== ========= ========= ========= ========= ========= ========= ========= ========= =========
+tt                     4.77      10.02     62.5      64.3      16.1      10.5      81.5      0.017     18.9
+slow                   7.01      7.03      66.1      71.1      13.8      6.1       80.6      0.011     10.9
+fast                   6.26      19.41     60.4      57.2      18.6      13.9      74.8      0.111     29.1
+ss_162_m40             5.72      7.97      64.8      69.5      15.0      6.5       80.8      0.010     9.9
+ff_162_125             11.65     16.37     61.5      58.8      16.4      14.3      74.5      0.080     15.7
+ss_162_m40_rclow       4.64      9.31      63.3      67.5      16.8      7.1       81.0      0.010     8.9
+ff_162_125_rchigh      14.16     14.40     62.8      60.4      14.3      14.5      74.2      0.064     17.1
+sf_162_m40             4.50      7.86      64.7      69.9      14.7      6.5       80.9      0.008     9.4
+sf_162_125             10.73     16.45     61.2      60.7      15.8      13.4      82.8      0.045     11.7
+sf_198_m40             7.82      8.12      65.1      70.1      14.4      6.3       81.2      0.015     27.6
+sf_198_125             6.17      16.72     61.4      60.8      15.6      13.4      83.0      0.048     25.2
+fs_162_m40             8.89      7.98      64.7      67.2      16.3      7.5       79.4      0.016     13.1
+fs_162_125             13.27     16.72     63.3      60.1      15.7      11.4      67.5      0.256     15.2
+fs_198_m40             7.40      8.22      65.1      67.3      16.0      7.4       79.6      0.023     35.8
+fs_198_125             9.97      17.00     63.5      60.1      15.5      11.5      67.5      0.263     30.8
+====================== ========= ========= ========= ========= ========= ========= ========= ========= =========
 
-The first cut's start-up held at fs, 1.98 V, -40 C (SU at 1.12 V, A1's loop
-gain 9.9 dB, no settling). With the repaired start-up every case settles and
-SU stays at or below 35.8 mV. A1's loop gain misses its 70 dB at fs and
-125 C, at both supplies, with 67.5 dB, and stands in signoff/pending with
-doc/notes/bias_a1_gain_fs_hot.rst. Its offset there is 0.26 mV, inside the
-0.3 mV that the drift budget allows. The CTAT loop keeps 47.2 deg at fast,
-against 51.9 deg on the schematic.
+Every case settles within 14.2 us, and SU stays at or below 35.8 mV. The CTAT
+loop keeps at least 57.2 deg (fast) and its step overshoots by at most
+14.5 %. Broken beside CC at its old place, the same loop read 60.8 deg at tt
+and 47.2 deg at fast where it had 43.0 and 36.4 deg
+(doc/notes/bias_loop_margin.rst). A1's step reads 14 to 19 % with about 62 deg of
+margin at every corner, because the step into VA also reaches A1's input
+through a path of its own, so that figure is compared from run to run
+rather than read as a second-order loop. A1's loop gain misses its 70 dB at
+fs and 125 C, at both supplies, with 67.5 dB, and stands in signoff/pending
+with doc/notes/bias_a1_gain_fs_hot.rst (review finding R20). Its offset
+there is 0.26 mV, inside the 0.3 mV that the drift budget allows.
 
 3. Preamp
 =========
@@ -96,38 +109,42 @@ Corner                  Drift      Full span  Settle     Noise
                         (%)        (%)        (LSB)      (uVrms)
 ======================= ========== ========== ========== ==========
 tt                      0.45       0.74       0.012      2.12
-slow                    0.70       1.31       0.176      2.08
-fast                    0.70       0.35       0.031      2.20
+slow                    0.70       1.31       0.178      2.08
+fast                    0.70       0.35       0.032      2.20
 ss_162_m40              0.72       1.53       0.029      2.03
 ff_162_125              1.00       0.84       0.206      2.33
 ss_162_m40_rclow        1.02       1.82       0.003      1.96
-ff_162_125_rchigh       1.31       0.61       0.685      2.40
+ff_162_125_rchigh       1.31       0.61       0.686      2.40
 sf_162_m40              1.03       1.25       0.009      1.91
 sf_162_125              1.03       1.25       0.183      2.31
 sf_198_m40              0.90       0.34       0.003      1.84
-sf_198_125              0.90       0.34       0.108      2.27
-fs_162_m40              0.40       1.22       0.036      2.04
-fs_162_125              0.40       1.22       0.277      2.36
-fs_198_m40              0.39       0.91       0.004      1.85
-fs_198_125              0.39       0.91       0.142      2.28
+sf_198_125              0.90       0.34       0.110      2.27
+fs_162_m40              0.40       1.22       0.038      2.04
+fs_162_125              0.40       1.22       0.279      2.36
+fs_198_m40              0.39       0.90       0.004      1.85
+fs_198_125              0.39       0.90       0.142      2.28
 ======================= ========== ========== ========== ==========
 
 Drift and noise hold at every crossing, and drift_fullscale comes closest
 with 1.82 % at ss with low passives. The settle error misses at ff, 1.62 V,
-125 C with high passives, with 0.685 LSB on the extracted core (0.352 LSB on
-the schematic). It stands in signoff/pending with
-doc/notes/settle_extracted_hot.rst.
+125 C with high passives, with 0.686 LSB on the extracted core (0.352 LSB on
+the schematic). Three repairs were tried there and none reached 0.5 LSB, so
+the case stands in signoff/pending with doc/notes/settle_extracted_hot.rst.
+The drift runs are from ea59f8f, and the settle and noise runs from 7071f7b,
+whose decks and circuits are the same.
 
 The 5 C range bench (drift_range) runs at tt in CI. At slow and fast it ran
-once outside CI with ``signoff sim signoff/bethall.toml drift_range``. It
-reads 0.73 % at slow (worst at 0 C) and 0.70 % at fast (worst at 125 C),
-against 0.64 % at tt in the whole run.
+once outside CI on ea59f8f with ``signoff sim signoff/bethall.toml
+drift_range``. It reads 0.73 % at slow (worst at 0 C) and 0.70 % at fast
+(worst at 125 C), against 0.64 % at tt in the whole run.
 
 4. Comparator with its DAC
 ==========================
 
 The comparator and the DAC are not drawn, so these figures are from their
-schematics.
+schematics. The crossing runs were made on an earlier commit, and neither
+block has changed since. The rows tt, slow and fast agree with the whole run
+of ea59f8f to the digits shown.
 
 The comparator bench rebuilds the last comparison of a conversion on a DAC
 pair and measures the decision for plus and minus a quarter LSB, and the
@@ -167,35 +184,39 @@ fast, and the shortfall stands in signoff/pending.
 ========
 
 The sndr and model_drift benches feed the model from block simulations at
-the corner, so they ran at every crossing too, on 2026-12-21 with
+the corner, so they ran at every crossing too, on ea59f8f with
 ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``. The
 sndr bench converts a -6 dBFS sine at the corner's own temperature (limit
 40 dB), and the model_drift bench compares the model's drift curve with the
 transistors at nine temperatures (limit 0.5 %). Like the drift bench, it
 sweeps the temperature itself, so the 125 C crossings repeat the -40 C
-figures. The rows tt, slow and fast are from the whole run of 2026-12-21.
+figures. The model_drift bench also prints the gm/I_D law's own error
+against the pair device, worst over the nine temperatures, since its fit is
+not held through the simulated operating point.
 
-======================= ========== ========== ============
-Corner                  SNDR       ENOB       Model drift
-                        (dB)       (bits)     error (%)
-======================= ========== ========== ============
-tt                      50.41      8.08       0.071
-slow                    48.50      7.76       0.087
-fast                    49.10      7.86       0.062
-ss_162_m40              48.24      7.72       0.083
-ff_162_125              48.86      7.82       0.089
-ss_162_m40_rclow        47.88      7.66       0.079
-ff_162_125_rchigh       49.38      7.91       0.092
-sf_162_m40              49.02      7.85       0.091
-sf_162_125              49.05      7.85       0.091
-sf_198_m40              49.64      7.95       0.067
-sf_198_125              49.76      7.97       0.067
-fs_162_m40              48.34      7.74       0.074
-fs_162_125              48.24      7.72       0.074
-fs_198_m40              49.60      7.95       0.061
-fs_198_125              49.56      7.94       0.061
-======================= ========== ========== ============
+======================= ========== ========== ============ ============
+Corner                  SNDR       ENOB       Model drift  gm/I_D law
+                        (dB)       (bits)     error (%)    error (%)
+======================= ========== ========== ============ ============
+tt                      50.10      8.03       0.012        0.29
+slow                    49.11      7.87       0.027        0.28
+fast                    48.36      7.74       0.037        0.29
+ss_162_m40              49.00      7.85       0.011        0.28
+ff_162_125              48.81      7.82       0.019        0.29
+ss_162_m40_rclow        48.88      7.83       0.033        0.29
+ff_162_125_rchigh       49.19      7.88       0.036        0.28
+sf_162_m40              49.05      7.86       0.019        0.29
+sf_162_125              49.01      7.85       0.019        0.29
+sf_198_m40              49.43      7.92       0.017        0.29
+sf_198_125              48.91      7.83       0.017        0.29
+fs_162_m40              49.02      7.85       0.012        0.28
+fs_162_125              48.81      7.82       0.012        0.28
+fs_198_m40              49.40      7.91       0.017        0.28
+fs_198_125              48.78      7.81       0.017        0.28
+======================= ========== ========== ============ ============
 
-Both hold at every crossing. The lowest SNDR is 47.9 dB at ss with low
-passives, where the pair's compression at -40 C sets it, and the settle
-memory of the hot crossing with high passives (681 ppm) costs under 0.1 dB.
+Both hold at every crossing. The lowest SNDR is 48.36 dB at the fast
+corner, where the held noise sets it, and the cold crossings are limited by
+the pair's compression at -40 C (THD near -52 dB). The settle memory of the
+hot crossing with high passives is 682 ppm, and that corner still reads
+49.19 dB.

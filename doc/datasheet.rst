@@ -131,12 +131,13 @@ at the three sign-off corners. The typical corner is tt, 1.8 V, 27 C. The
 slow corner is ss, 1.62 V, -40 C with high resistor and capacitor values, and
 the fast corner is ff, 1.98 V, 125 C with low values. The drift benches sweep
 the temperature inside each corner. Every figure is from the whole run of
-``.ci/run`` on a clean clone on 2026-12-21. The transistor figures simulate the
-extracted core with the schematics of the DAC and the comparator. The offset,
+``.ci/run`` on a clean clone of ea59f8f on 2026-12-21. The transistor figures
+simulate the extracted core, its fingers merged, with the schematics of the
+DAC and the comparator. The offset,
 sndr and model_drift figures come from the model fed by those netlists, the
 logic figures from Icarus and the slack from the OpenROAD flow of the
-sequencer, which time the slow and fast libraries in one run at no corner of
-their own.
+sequencer, which time the slow (hot and cold) and fast libraries in one run at
+no corner of their own.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +169,9 @@ their own.
    * - offset (model)
      - residual_lsb (LSB), worst of 30
      - at most 2
-     - 0.50
-     - 0.61
-     - 0.83
+     - 0.53
+     - 0.66
+     - 0.64
    * - first_code
      - first_code_us (us)
      - at most 100
@@ -190,17 +191,23 @@ their own.
      -
      -
    * - stability
-     - phase_margin_deg (deg)
+     - phase_margin_deg (deg), worse loop
      - at least 45
-     - 60.8
-     - 66.2
-     - 47.2
+     - 62.4
+     - 66.1
+     - 57.2
+   * - stability, printed
+     - overshoot_ctat_pct, overshoot_core_pct (%)
+     -
+     - 10.5, 16.1
+     - 6.1, 13.8
+     - 13.9, 18.6
    * - startup
      - settle_us (us)
      - at most 20
-     - 4.60
-     - 6.99
-     - 6.28
+     - 4.77
+     - 7.01
+     - 6.26
    * - startup_release (project)
      - startup_node_mv (mV)
      - at most 50
@@ -218,7 +225,7 @@ their own.
      - at most 0.5
      - 0.012
      - 0.18
-     - 0.031
+     - 0.032
    * - comparator_decision (project, schematic)
      - decision_ns (ns)
      - at most 50
@@ -228,15 +235,21 @@ their own.
    * - sndr (model)
      - sndr_db (dB)
      - at least 40
-     - 50.41
-     - 48.50
-     - 49.10
+     - 50.10
+     - 49.11
+     - 48.36
    * - model_drift (model)
      - error_pct (%)
      - at most 0.5
-     - 0.071
-     - 0.087
-     - 0.062
+     - 0.012
+     - 0.027
+     - 0.037
+   * - model_drift, printed
+     - gm_id_error_pct (%)
+     -
+     - 0.29
+     - 0.28
+     - 0.29
    * - logic_bench, logic_reset (Icarus)
      - failures, unknown_outputs
      - 0, 0
@@ -244,9 +257,9 @@ their own.
      -
      -
    * - setup_slack, hold_slack (flow)
-     - slack (ns), slow and fast libraries
+     - slack (ns), slow (hot and cold) and fast libraries
      - at least 0
-     - 0.153, 0.157
+     - 0.154, 0.159
      -
      -
    * - route (flow)
@@ -258,8 +271,11 @@ their own.
 
 The rows startup_release and a1_gain take the worst of 1.62 and 1.98 V and
 of -40 and 125 C at each corner. At tt the stretch rows read 0.64 % for the
-drift from -40 to 125 C in 5 C steps (drift_range) and 1.92 % for the worst of
-ten mismatch samples of the drift bench (drift_mismatch). The top bench reads
+drift from -40 to 125 C in 5 C steps (drift_range) and 1.80 % for the worst of
+ten mismatch samples of the drift bench (drift_mismatch). The stability bench
+breaks each loop at a resistor that every path of the loop passes and steps
+20 nA into each loop in a closed-loop transient, whose overshoot is printed
+beside the margin. The top bench reads
 +256, -257 and -1 at +75, -75 and 0 mT at tt, +253, -252 and 0 at slow, and
 +255, -256 and 0 at fast, against +256, -256 and 0.
 
@@ -277,8 +293,8 @@ and the model's curve at the nine temperatures of the model_drift bench.
 .. figure:: figures/drift.png
 
    Figure 1. Sensitivity change against 27 C at tt. Extracted core and model
-   from the whole run of 2026-12-21 (drift, drift_range and model_drift
-   benches), schematic from ``make drift-schematic`` on 2026-12-21.
+   from the whole run of ea59f8f (drift, drift_range and model_drift
+   benches), schematic from ``make drift-schematic`` on the same commit.
 
 The model_drift bench computes the same slope from the model's equations
 and compares S(T)/S(27 C) with the transistors at each temperature. The
@@ -287,21 +303,27 @@ table gives the two at tt, from the whole run.
 ==================== ============= ============= ============
 Temperature (C)      Transistors   Model         Difference
 ==================== ============= ============= ============
--40                  1.0008        1.0003        -0.055 %
--20                  1.0001        0.9995        -0.056 %
-0                    0.9951        0.9949        -0.019 %
+-40                  1.0008        1.0009        +0.012 %
+-20                  1.0000        0.9999        -0.009 %
+0                    0.9951        0.9951        +0.000 %
 27                   1.0000        1.0000        +0.000 %
-45                   1.0013        1.0014        +0.011 %
-65                   0.9961        0.9963        +0.024 %
-85                   0.9995        0.9999        +0.036 %
-105                  1.0064        1.0069        +0.050 %
-125                  0.9955        0.9962        +0.071 %
+45                   1.0013        1.0013        +0.008 %
+65                   0.9961        0.9962        +0.012 %
+85                   0.9995        0.9995        +0.005 %
+105                  1.0064        1.0064        +0.002 %
+125                  0.9955        0.9955        +0.003 %
 ==================== ============= ============= ============
 
-The worst difference is 0.071 % at tt, 0.087 % at slow and 0.062 % at
-fast, against 0.5 %. On the schematic the drift reads 0.72 % at tt against
-0.45 % on the extracted core, and the model follows whichever netlist it is
-fed (0.074 % on the schematic at tt, run once outside CI with
+The worst difference is 0.012 % at tt, 0.027 % at slow and 0.037 % at
+fast, against 0.5 %. The fit of n and I_spec is not held through the pair's
+simulated operating point, and the gm/I_D law itself is 0.29 % off the device
+at -40 C, where the inversion coefficient is highest (gm_id_error_pct,
+0.28 % at slow and 0.29 % at fast). The law's error moves by 0.14 points
+from -40 to 125 C at tt, and S(T)/S(27 C) carries only its change from
+27 C. On the schematic the drift reads
+0.72 % at tt against 0.45 % on the extracted core, and the model follows
+whichever netlist it is fed (0.074 % on the schematic at tt with the earlier
+anchored fit, run once outside CI with
 ``signoff sim signoff/bethall.toml model_drift --corner tt --schematic``).
 
 6. Transfer and first codes
@@ -314,7 +336,7 @@ starts to track. The codes are +256, -257 and -1 LSB against +256, -256 and 0.
 .. figure:: figures/top_codes.png
 
    Figure 2. EN, READY, VALID and the codes, top bench, tt, extracted core,
-   whole run of 2026-12-21.
+   whole run of ea59f8f.
 
 Figure 3 sets the three transistor codes on the model's transfer at tt,
 from plus to minus 180 mT through the plate, the preamp's large-signal law,
@@ -325,7 +347,7 @@ wrapping, which the logic bench also checks.
 .. figure:: figures/transfer.png
 
    Figure 3. Calibrated code against field, model (sndr bench) and
-   transistors (top bench), tt, extracted core, whole run of 2026-12-21.
+   transistors (top bench), tt, extracted core, whole run of ea59f8f.
 
 7. Dynamic performance
 ======================
@@ -338,25 +360,29 @@ its compression shows as distortion. The table gives the SNDR and its parts.
 =================================== ========= ========= =========
 Figure                              tt        slow      fast
 =================================== ========= ========= =========
-sndr_db (dB, limit 40)              50.41     48.50     49.10
-enob (bits)                         8.08      7.76      7.86
-snr_db (dB)                         51.52     51.06     49.20
-thd_db (dB)                         -56.89    -52.02    -65.71
-SNDR without noise (dB)             53.21     50.42     55.54
-SNDR with matched DAC (dB)          50.47     48.55     49.15
-preamp gain                         11.43     10.78     15.19
-noise held by a sample (LSB rms)    0.34      0.39      0.48
+sndr_db (dB, limit 40)              50.10     49.11     48.36
+enob (bits)                         8.03      7.87      7.74
+snr_db (dB)                         51.13     52.29     48.45
+thd_db (dB)                         -56.85    -51.95    -65.28
+SNDR without noise (dB)             53.24     50.42     55.54
+SNDR with matched DAC (dB)          50.18     49.17     48.34
+preamp gain                         11.45     10.81     15.22
+noise held by a sample (LSB rms)    0.37      0.30      0.54
+noise held in calibration (LSB rms) 0.34      0.39      0.48
 comparator noise (LSB rms)          0.15      0.10      0.26
-settle memory (ppm)                 12        179       30
+settle memory (ppm)                 12        181       32
 =================================== ========= ========= =========
 
 The slow corner is limited by the pair's compression at -40 C and the fast
-corner by noise. The DAC's mismatch costs under 0.1 dB at every corner.
+corner by noise. The DAC's mismatch costs under 0.1 dB at every corner. A
+converted sample holds the preamp's noise in run mode with the plate's arms,
+and a calibration conversion holds it with the input shorted. At slow the
+run-mode figure is the lower of the two (doc/notes/sndr_held_noise_mode.rst).
 
 .. figure:: figures/sndr_spectrum.png
 
    Figure 4. Spectrum of the -6 dBFS sine, model (sndr bench), tt, fed by the
-   extracted core, whole run of 2026-12-21.
+   extracted core, whole run of ea59f8f.
 
 8. Offset calibration
 =====================
@@ -380,27 +406,30 @@ which is the residual of a word taken at 27 C and read at -40 and 125 C.
      - slow
      - fast
    * - residual offset, worst of 30 (LSB, limit 2)
-     - 0.50
-     - 0.61
-     - 0.83
+     - 0.53
+     - 0.66
+     - 0.64
    * - offset before calibration, sigma (LSB)
      - 6.46
-     - 5.77
-     - 9.26
+     - 5.72
+     - 9.54
    * - stale offset, worst of 30 (LSB)
-     - 7.78
-     - 7.47
-     - 8.39
+     - 7.44
+     - 6.58
+     - 7.48
    * - comparator offset, sigma (mV)
      - 2.40
      - 2.36
      - 2.79
    * - preamp output offset, sigma (mV)
-     - 2.04
-     - 1.58
-     - 3.49
+     - 2.22
+     - 1.71
+     - 3.80
 
-The figures are from the offset bench in the whole run of 2026-12-21.
+The figures are from the offset bench in the whole run of ea59f8f. The
+extracted core's fingers are merged into one device a group, which draws
+the sigma of the whole gate area, so the samples differ from those of the
+earlier runs on Magic's unmerged netlist.
 
 The stale offset shows why a new enable is needed after a large change of
 die temperature (section 14).
@@ -411,16 +440,16 @@ die temperature (section 14).
 The top bench measures the transistor circuit from VDD and VREF while
 converting. The sequencer runs in cosimulation and draws no current there,
 so its power comes from the flow bench, which reports the routed sequencer at
-the slow and fast libraries with DOUT toggling every other clock. The table
-adds the larger of the two.
+the hot slow and the fast library with DOUT toggling every other clock. The
+table adds the larger of the two.
 
 ======================================== ==============
 Part                                     Power (uW)
 ======================================== ==============
 Transistor circuit, tt, 1.8 V, 27 C      213.8
-Sequencer, fast library (1.95 V, -40 C)  17.2
-Sequencer, slow library (1.60 V, 100 C)  14.8
-Channel, at most                         231.0
+Sequencer, fast library (1.95 V, -40 C)  19.1
+Sequencer, slow library (1.60 V, 100 C)  16.2
+Channel, at most                         232.9
 ======================================== ==============
 
 The limit is 400 uW at tt and 27 C.
@@ -509,24 +538,28 @@ saturation at both ends, the first code's timing, VALID and READY, and EN
 dropped in every state and at several phases. A reset test starts every
 register at X with EN low and counts the outputs still unknown. The flow
 bench (benches/flow.sh) runs the stock OpenROAD flow of the kit's sky130hd
-platform on the sequencer with the slow and fast libraries, a 5 % derate and
-the 2 MHz clock. The table gives their figures in the whole run of
-2026-12-21.
+platform on the sequencer with the hot and cold slow libraries and the fast
+one, a 5 % derate and the 2 MHz clock. The table gives their figures in the
+whole run of ea59f8f.
 
 =================================== ==========================
 Figure                              Value
 =================================== ==========================
 Failed checks (limit 0)             0, 1199 codes in 16 runs
-Outputs unknown after reset         0
-Setup slack, worst                  0.153 ns (fast library)
-Hold slack, worst                   0.157 ns (fast library)
+Outputs unknown after reset         0, three codes after reset
+Setup slack, worst                  0.154 ns (fast library)
+Hold slack, worst                   0.159 ns (fast library)
 Routing and antenna violations      0
-Sequencer power                     17.2 uW (fast), 14.8 uW (slow)
+Sequencer power                     19.1 uW (fast), 16.2 uW (slow)
 =================================== ==========================
 
 The worst setup path is the strobe gate's own check, which holds CLK at
 the gate against COMPARE so that STROBE cannot glitch at the sampling edge
-(doc/notes/flow_strobe_gate_check.rst).
+(doc/notes/flow_strobe_gate_check.rst). Timed with the cold slow library the
+same check reads +0.90 ns, against +0.83 ns hot
+(doc/notes/flow_cold_library.rst). The three-corner flow places two more repair buffers
+than the two-corner flow did, and its power at the fast library reads
+19.1 uW against 17.2 uW before, a rise that was not traced further.
 
 12. Layout
 ==========
@@ -540,8 +573,13 @@ as follows: Q1 in the centre of the 3 x 3 pnp array with a ring of 16
 dummies, the PTAT mirror as one interleaved row, A1's pair as ABBA, the
 preamp pair as a cross-quad in four rows, its 1:8 tail as sinks, diode,
 sinks, and the loads side by side as ABAB, with tied-off dummies at the ends
-of every row. Long resistors are straight segments of up to 130 um in
-series, because the kit's model adds about 520 Ohm to each segment.
+of every row. The four rows of the pair mirror their track order with their
+devices, so each output couples alike to the other side's gate (9.5 and
+9.6 fF). The pnp array's collector rings carry a metal1 mesh with a VSS drop
+below each column. Long resistors are straight segments of up to 130 um in
+series, because the kit's model adds about 520 Ohm to each segment. The
+CTAT loop's break RLOOPC lies in series with the gate of A2's input MC1, and
+CC is one 20 x 20 um MIM unit.
 
 .. figure:: figures/core_layout.png
 
@@ -560,7 +598,13 @@ Figure                          tt          slow        fast
 core_gain (limit 10.8 to 12.0)  11.42       11.33       11.46
 =============================== =========== =========== ===========
 
-The generator takes 67,842 um2 and the preamp 47,437 um2.
+The generator takes 72,494 um2 and the preamp 47,437 um2. The benches of
+signoff/bethall.toml simulate Magic's extraction with the parallel fingers
+of each device merged into one device by tools/merge_fingers.py, which
+carries the finger count as m and mult so that the kit draws the mismatch
+sigma of the whole gate area (doc/notes/top_runtime.rst). core_gain
+simulates Magic's netlist as extracted and reads the same gain to four
+digits at tt.
 
 13. Crossings
 =============
@@ -574,22 +618,24 @@ figure. The table gives the worst figure over the twelve crossings.
 =============== ============================ ============ ======== ===================
 Bench           Figure                       Limit        Worst    Corner
 =============== ============================ ============ ======== ===================
-startup         settle_us (us)               20           14.13    ff_162_125_rchigh
-stability       phase_margin_deg (deg)       45           49.8     ff_162_125
+startup         settle_us (us)               20           14.16    ff_162_125_rchigh
+stability       phase_margin_deg (deg)       45           58.8     ff_162_125
+stability       overshoot_ctat_pct (%)                    14.5     ff_162_125_rchigh
 stability       startup_node_mv (mV)         50           35.8     fs_198_m40
 stability       loop_gain_core_db (dB)       70           67.5     fs_162_125
 drift           sens_error_pct (%)           2            1.31     ff_162_125_rchigh
 drift           sens_error_fullscale_pct (%) 2            1.82     ss_162_m40_rclow
-settle          settle_error_lsb (LSB)       0.5          0.685    ff_162_125_rchigh
+settle          settle_error_lsb (LSB)       0.5          0.686    ff_162_125_rchigh
 noise           vn_uvrms (uVrms)             10           2.40     ff_162_125_rchigh
 comparator      decision_ns (ns)             50           22.55    sf_162_m40
-sndr            sndr_db (dB, model)          40           47.88    ss_162_m40_rclow
-model_drift     error_pct (%, model)         0.5          0.092    ff_162_125_rchigh
+sndr            sndr_db (dB, model)          40           48.78    fs_198_125
+model_drift     error_pct (%, model)         0.5          0.036    ff_162_125_rchigh
 =============== ============================ ============ ======== ===================
 
 Two figures miss there and stand in signoff/pending: A1's loop gain is
 67.5 dB at fs and 125 C against the project's 70 dB, and the settle error is
-0.685 LSB at ff, 1.62 V, 125 C with high passives against 0.5 LSB.
+0.686 LSB at ff, 1.62 V, 125 C with high passives against 0.5 LSB, after
+three recorded attempts (doc/notes/settle_extracted_hot.rst).
 
 14. Limitations
 ===============

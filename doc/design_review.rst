@@ -18,7 +18,7 @@ runs in CI.
 Findings R20 to R23 of that reading are not repaired yet. A1's loads run near
 their saturation voltage at fs and 125 C (R20, 67.5 dB of loop gain), the
 sensitivity moves by 2.3 to 3.2 % between 1.62 and 1.98 V (R21), ten drift
-samples reach 1.96 % of the 2 % limit (R22), and the PTAT and CTAT mirror
+samples reach 1.80 % of the 2 % limit (R22), and the PTAT and CTAT mirror
 row and the output mirror are not common-centroid (R23). Each stands in
 signoff/pending.
 
@@ -261,9 +261,11 @@ signoff/pending.
        tools/merge_fingers.py merges fingers that share every terminal,
        model, L and W into one device with m and mult equal to the finger
        count, which keeps the sigma of the whole gate area. The deck falls to
-       248 devices and the top transient to 5 to 9 minutes a corner.
-     - run times of the whole sign-off in the datasheet, signoff's match of
-       the merged netlists against the schematics
+       248 devices, and the top transient took 5.7 to 6.7 minutes a corner
+       in the whole run of ea59f8f with every core busy, which ended in
+       12.3 minutes.
+     - run times of the whole sign-off (README), signoff's match of the
+       merged netlists against the schematics
    * - R26
      - Smaller cases. The SNDR model's held noise was taken in calibration
        mode with a silent plate (159.7 against 174.3 uV). Three DC decks

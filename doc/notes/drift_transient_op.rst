@@ -23,3 +23,10 @@ in the same way. The deck now sets gmin to 1e-11 S, with which every point
 converges without the fallback. The output moves by 0.006 %, and the range
 figure reads 0.640 % at tt (0.641 % before) and 0.700 % at fast, worst at
 125 C as before.
+
+The first whole run after the CTAT loop's new compensation and the merged
+core failed model_drift at fast, where every field point of the -20 C sweep
+fell back in the same way. The nodeset and the gmin of 1e-11 S now sit in
+benches/drift_bench.spice, which drift, drift_range, model_drift and
+preamp_op share, and model_drift converges there (error_pct 0.037 % at
+fast). The drift figure at fast moved from 0.699 to 0.701 %.

@@ -41,7 +41,8 @@ sections 1.2 and 1.3.
 
 Every row of the specification is listed with the bench that made its
 figure. The core (bethall_bias and bethall_preamp) is drawn, and every
-transistor bench simulates its extracted netlist (capacitance only) with the
+transistor bench simulates its extracted netlist (capacitance only, with
+Magic's parallel fingers merged by tools/merge_fingers.py) with the
 schematics of the DAC and the comparator. The offset, sndr and model_drift
 rows come from the behavioural model in model/, fed by transistor runs of the
 same netlists at the same corner. Both configurations end in SIGNOFF PASS:
@@ -50,9 +51,9 @@ signoff/core.toml, which checks the drawn core. Figures that miss a target of
 the plan or a project row at a crossing outside CI stand in
 [signoff/pending](signoff/pending).
 
-The figures below are from the whole run of `.ci/run` on a clean clone on
-2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
-signoff/core.toml`, 21 minutes on 8 cores). The typical corner tt is tt, 1.8 V
+The figures below are from the whole run of `.ci/run` on a clean clone of
+ea59f8f on 2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
+signoff/core.toml`, 12.3 minutes on 8 cores with an empty HOME). The typical corner tt is tt, 1.8 V
 and 27 C. The slow corner is ss, 1.62 V and -40 C with high resistors and
 capacitors, and the fast corner is ff, 1.98 V and 125 C with low resistors
 and capacitors.
@@ -62,25 +63,27 @@ and capacitors.
 | drift | sens_error_pct (%) | at most 2 (stretch 0.75) | 0.45 | 0.70 | 0.70 | drift bench, extracted core |
 | drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | 0.74 | 1.31 | 0.35 | drift bench, extracted core |
 | drift_range (project, stretch) | sens_error_range_pct (%) | at most 2 | 0.64 | | | drift_range bench, 5 C steps, extracted core |
-| drift_mismatch (project, stretch) | sens_error_pct (%), worst of 10 samples | at most 2 | 1.92 | | | drift bench, extracted core |
+| drift_mismatch (project, stretch) | sens_error_pct (%), worst of 10 samples | at most 2 | 1.80 | | | drift bench, extracted core |
 | noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | 2.12 | 2.08 | 2.20 | noise bench, extracted core, .noise estimate |
-| offset | residual_lsb (LSB), worst of 30 samples | at most 2 | 0.50 | 0.61 | 0.83 | offset bench, model fed by the extracted core |
-| offset_spread (stretch) | raw_lsb (LSB), sigma of 30 samples | printed | 6.46 | 5.77 | 9.26 | offset bench, model fed by the extracted core |
+| offset | residual_lsb (LSB), worst of 30 samples | at most 2 | 0.53 | 0.66 | 0.64 | offset bench, model fed by the extracted core |
+| offset_spread (stretch) | raw_lsb (LSB), sigma of 30 samples | printed | 6.46 | 5.72 | 9.54 | offset bench, model fed by the extracted core |
 | first_code | first_code_us (us) | at most 100 | 78.75 | 78.75 | 78.75 | top bench, extracted core |
 | function_tt | gain_error_pct (%) | -5 to 5, tt only | 0.20 | | | top bench, extracted core |
 | function | gain_error_pct (%) | -10 to 10 | 0.20 | -1.37 | -0.20 | top bench, extracted core |
-| power | power_uw (uW) | at most 400, tt only | 213.8 | | | top bench, extracted core, without the sequencer (231.0 with the flow's 17.2 for the sequencer) |
-| stability | phase_margin_deg (deg) | at least 45 | 60.8 | 66.2 | 47.2 | stability bench, extracted core |
-| startup | settle_us (us) | at most 20 | 4.60 | 6.99 | 6.28 | startup bench, extracted core |
+| power | power_uw (uW) | at most 400, tt only | 213.8 | | | top bench, extracted core, without the sequencer (232.9 with the flow's 19.1 for the sequencer) |
+| stability | phase_margin_deg (deg), worse loop | at least 45 | 62.4 | 66.1 | 57.2 | stability bench, extracted core, loops broken at gates |
+| stability overshoot (printed) | overshoot_ctat_pct, overshoot_core_pct (%) | | 10.5, 16.1 | 6.1, 13.8 | 13.9, 18.6 | stability bench, 20 nA closed-loop steps |
+| startup | settle_us (us) | at most 20 | 4.77 | 7.01 | 6.26 | startup bench, extracted core |
 | startup_release (project) | startup_node_mv (mV), 1.62 and 1.98 V, -40 and 125 C | at most 50 | 31.5 | 31.4 | 31.2 | stability bench, extracted core |
 | a1_gain (project) | loop_gain_core_db (dB), 1.62 and 1.98 V, -40 and 125 C | at least 70 | 79.7 | 80.6 | 74.8 | stability bench, extracted core |
-| settle (project) | settle_error_lsb (LSB) | at most 0.5 | 0.012 | 0.18 | 0.031 | settle bench, extracted core |
+| settle (project) | settle_error_lsb (LSB) | at most 0.5 | 0.012 | 0.18 | 0.032 | settle bench, extracted core |
 | comparator_decision (project) | decision_ns (ns) | at most 50 | 8.6 | 20.8 | 4.8 | comparator bench, schematic |
-| core_gain (core.toml) | preamp gain at 27 C | 10.8 to 12.0 | 11.42 | 11.33 | 11.46 | core_gain bench, extracted core |
-| sndr | sndr_db (dB) | at least 40 | 50.41 | 48.50 | 49.10 | sndr bench, model fed by the extracted core |
-| model_drift | error_pct (%) | at most 0.5 | 0.071 | 0.087 | 0.062 | model_drift bench, model against the extracted core |
+| core_gain (core.toml) | preamp gain at 27 C | 10.8 to 12.0 | 11.42 | 11.33 | 11.46 | core_gain bench, Magic's extracted core |
+| sndr | sndr_db (dB) | at least 40 | 50.10 | 49.11 | 48.36 | sndr bench, model fed by the extracted core |
+| model_drift | error_pct (%) | at most 0.5 | 0.012 | 0.027 | 0.037 | model_drift bench, model against the extracted core |
+| model_drift (printed) | gm_id_error_pct (%), the gm/I_D law against the device | | 0.29 | 0.28 | 0.29 | model_drift bench, unanchored fit |
 | logic_bench, logic_reset | failures, unknown_outputs | 0, 0 | 0, 0 | | | logic bench, Icarus |
-| setup_slack, hold_slack | slack (ns), slow and fast libraries, 5 % derate | at least 0 | 0.153, 0.157 | | | flow bench, OpenROAD, routed |
+| setup_slack, hold_slack | slack (ns), slow (hot and cold) and fast libraries, 5 % derate | at least 0 | 0.154, 0.159 | | | flow bench, OpenROAD, routed |
 | route | route_violations | 0 | 0 | | | flow bench, OpenROAD |
 
 The top bench also prints the codes at +75, -75 and 0 mT, which should read
@@ -88,11 +91,16 @@ The top bench also prints the codes at +75, -75 and 0 mT, which should read
 slow, and +255, -256 and 0 at fast. Two figures miss at crossing corners
 outside CI and stand in signoff/pending: A1's loop gain at fs and 125 C, and
 the settle error at ff, 1.62 V, 125 C with high passives (doc/crossings.rst).
-Four planted faults are caught in the same run: a start-up sense device in
-the generator (row startup_release), a DAC group with 48 units instead of 64
-(row sndr), a calibration sum that drops its last conversion (row
-logic_bench) and a pnp unit wired to the wrong emitter in the layout (LVS of
-signoff/core.toml). The datasheet is doc/datasheet.rst.
+Review findings R20 to R23, which are not repaired yet, stand there too.
+Five planted faults are caught in the same run: a start-up sense device in
+the generator (row startup_release), the first compensation of the CTAT loop
+(row stability), a DAC group with 48 units instead of 64 (row sndr), a
+calibration sum that drops its last conversion (row logic_bench) and a pnp
+unit wired to the wrong emitter in the layout (LVS of signoff/core.toml).
+The datasheet is doc/datasheet.rst.
+
+The top transient took 5.7 to 6.7 minutes a corner in that run, with every
+core busy, and no other bench took more than 3 minutes a corner.
 
 ## Layout
 
@@ -101,8 +109,11 @@ Magic script that places the kit's device generators and its pnp and npn
 cells in rows at fixed coordinates, with one metal2 track a net under each
 row and a metal3 spine at the left where the ports are labelled. Both cells
 are DRC-clean in the kit's KLayout deck and in Magic, and match their
-schematics in LVS (signoff/core.toml). The bias generator takes 67,842 um2
-and the preamp 47,437 um2.
+schematics in LVS (signoff/core.toml). The bias generator takes 72,494 um2
+and the preamp 47,437 um2. Magic gives every finger its own device, so the
+build merges the fingers that share all their nets, model, L and W into one
+device with the finger count as m and mult, which keeps the mismatch sigma of
+the whole gate area (doc/notes/top_runtime.rst).
 
 ![The drawn core: bethall_bias left, bethall_preamp right](doc/figures/core_layout.png)
 
@@ -138,7 +149,7 @@ so a new enable is needed after a large change of die temperature.
 | signoff/ | sign-off configurations (bethall.toml, core.toml), locked limits and the pending list |
 | doc/ | datasheet, crossing record, design review and design notes |
 | tests/ | pytest tests of the model and the post scripts, planted faults |
-| tools/ | generators of the datasheet figures (`make plots`) and the layout picture (`make layout-png`) |
+| tools/ | the merge of the extracted fingers, and generators of the datasheet figures (`make plots`) and the layout picture (`make layout-png`) |
 
 ## Build and sign-off
 
@@ -156,8 +167,8 @@ make signoff      # installs the Python packages, builds, runs signoff run on ev
 make test         # installs the Python packages, runs the pytest tests
 ```
 
-`make` netlists the xschem cells, compiles the sequencer for d_cosim and
-draws the core into build/gds. signoff/bethall.toml holds every row of the
+`make` netlists the xschem cells, compiles the sequencer for d_cosim, draws
+the core into build/gds and extracts it into build/merged. signoff/bethall.toml holds every row of the
 specification, and signoff/core.toml checks the drawn core for DRC, LVS and
 extraction. While designing, one bench runs at one corner with
 `signoff sim signoff/bethall.toml BENCH --corner tt`, and
