@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import BenchDataError, check_log, report
+from bench_io import BenchDataError, check_log, read_wrdata, report
 
 STEP_FILE = "stability_steps.txt"
 LOG_FILE = "run.log"
@@ -24,23 +24,10 @@ SMALLEST_STEP_V = 1e-6
 
 def read_steps(path):
     """Time, V(PC) and V(PG) from the deck's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchDataError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 4 or table.shape[0] < 10:
-        raise BenchDataError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not 4 columns")
-    if not np.all(np.isfinite(table)):
-        raise BenchDataError(f"{path} holds a value that is not a number")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchDataError(f"{path} has time that does not increase")
+    time, vectors = read_wrdata(path, 2, min_rows=10)
     if time[0] > CTAT_STEP_S or time[-1] < STOP_S * 0.999:
         raise BenchDataError(f"{path} runs from {time[0]:g} to {time[-1]:g} s, not over both steps")
-    return time, table[:, 1], table[:, 3]
+    return time, vectors[:, 0], vectors[:, 1]
 
 
 def overshoot_pct(time, signal, start, stop):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import BenchDataError, check_log, report
+from bench_io import BenchDataError, check_log, read_wrdata, report
 
 CODE_BITS = 10
 HALF_SCALE_LSB = 256
@@ -17,21 +17,7 @@ COLUMNS = 3 + CODE_BITS
 
 def read_columns(path):
     """Time and the vectors en, valid, ready, code0..code9 of a wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchDataError(f"{path} is garbled: {error}") from None
-    if table.shape[1] != 2 * COLUMNS or table.shape[0] < 2:
-        raise BenchDataError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not {2 * COLUMNS} columns")
-    if not np.all(np.isfinite(table)):
-        raise BenchDataError(f"{path} holds a value that is not a number")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchDataError(f"{path} has time that does not increase")
-    return time, table[:, 1::2]
+    return read_wrdata(path, COLUMNS)
 
 
 def rising_edges(time, signal, threshold):
