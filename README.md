@@ -100,7 +100,10 @@ unit wired to the wrong emitter in the layout (LVS of signoff/core.toml).
 The datasheet is doc/datasheet.rst.
 
 The top transient took 5.7 to 6.7 minutes a corner in that run, with every
-core busy, and no other bench took more than 3 minutes a corner.
+core busy, and no other bench took more than 3 minutes a corner. A second
+whole run on 0256bb1, after the post scripts came to share one reader, gave
+every figure again to the last digit in 14.2 minutes, with the top transient
+at 6.9 to 7.7 minutes a corner.
 
 ## Layout
 
