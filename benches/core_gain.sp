@@ -30,7 +30,7 @@ xdut      vdd 0 inp inn outp outn ibias cal cal_b  bethall_preamp
 cdacp     outp      0  4.87p
 cdacn     outn      0  4.87p
 
-* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+* Without a hint for IBIAS an op can fail at ff and -20 C, see drift_bench.spice
 .nodeset v(ibias)=0.55
 
 .control

@@ -43,7 +43,7 @@ xdut      vdd 0 hall_p hall_n outp outn ibias cal cal_b  bethall_preamp
 xdacp     vdd 0 outp vref top_p track track_b sample_b up up up up up up up up up  bethall_cdac
 xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up up  bethall_cdac
 
-* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+* Without a hint for IBIAS an op can fail at ff and -20 C, see drift_bench.spice
 .nodeset v(ibias)=0.55
 
 * The loads' share was taken once from a noise summary at tt, 27 C: each of

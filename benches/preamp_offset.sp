@@ -42,7 +42,7 @@ xdut      vdd 0 hall_p hall_n outp outn ibias cal cal_b  bethall_preamp
 xdacp     vdd 0 outp vref top_p track track_b sample_b up up up up up up up up up  bethall_cdac
 xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up up  bethall_cdac
 
-* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+* Without a hint for IBIAS an op can fail at ff and -20 C, see drift_bench.spice
 .nodeset v(ibias)=0.55
 
 .control
@@ -63,8 +63,9 @@ noise v(outp,outn) vsignal dec 20 10 100meg
 let sample_uv = 1e6*onoise_total
 echo "calibration_noise_uvrms = $&sample_uv"
 
-* alterparam and reset rebuild the circuit in calibration mode, and the
-* corner's .temp still holds.
+* alterparam and reset give the plate its noise and rebuild the circuit in
+* calibration mode, with the corner's .temp kept. The switches are then set
+* for conversion.
 alterparam plate_quiet=0
 reset
 alter vcal dc = 0

@@ -76,7 +76,7 @@ xchannel  vdd vss vref hall_p hall_n bias_en cal cal_b track track_b sample_b st
 .csparam v_half  = {vdd/2}
 .csparam lsb     = {2*vref/1024}
 
-* Without a hint for IBIAS an op can fail at ff and -20 C, see model_drift.sp
+* Without a hint for IBIAS an op can fail at ff and -20 C, see drift_bench.spice
 .nodeset v(xchannel.ibias)=0.55
 
 * The floating top plates and a 0.05% error on a 1.3 V output need tighter
