@@ -87,6 +87,10 @@ set num_threads=1
 save v(stb_d) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(cmpa_p) v(cmpa_n) v(cmpb_p) v(cmpb_n)
 + v(xcmpa.set) v(xcmpa.clear) v(xcmpb.set) v(xcmpb.clear)
 
+* A step size of 0 switches off the transient op, so an initial state that
+* does not converge is an error instead of a start from an unsettled one.
+optran 1 1 1 0 10u 0
+
 * ----------------------------------------------------------------------------
 * Decision time at the last bit
 * ----------------------------------------------------------------------------

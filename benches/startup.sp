@@ -49,6 +49,10 @@ xload2  vdd2 0 hall_p2 hall_n2 outp2 outn2 ref2 0 vdd2 bethall_preamp
 set num_threads=1
 save i(vload1) i(vload2) i(vsense1)
 
+* A step size of 0 switches off the transient op, so an initial state that
+* does not converge is an error instead of a start from an unsettled one.
+optran 1 1 1 0 10u 0
+
 tran 10n 70u 0 20n
 
 * settling against the value at the end of the run
