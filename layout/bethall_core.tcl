@@ -3,80 +3,6 @@
 # ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
-# Device sizes (um)
-# ----------------------------------------------------------------------------
-# Transistor rows are unit fingers, so a unit's w is one finger's width.
-# The pair's fingers are 25 um wide because every n diffusion must lie
-# within 15 um of a p tap (LU.2) and the taps are the rings of the rows.
-
-array set size {
-    mirror_w      8       mirror_l    4
-    output_w      16      output_l    8
-    sink_w        2       sink_l      8
-    a1_w          7.5     a1_l        10
-    ctat_w        4       ctat_l      4
-    knee_w        4       knee_l      4
-    pair_w        25      pair_l      3     pair_fingers 120  pair_rows   4
-    tail_w        10      tail_l      3     tail_unit   12    tail_sinks  8   tail_rows  2
-    load_l        26.6    load_segs   2
-}
-
-# Preamp input switches: name, w, l, copies, first column, {drain count gate}
-set switches_in {
-    MSP   10    0.15  4  INP  {GP 1 VDD}
-    MSH   10    0.15  1  GP   {GN 1 CAL}
-    MSN   10    0.15  4  INN  {GN 1 CAL_B}
-}
-
-# Enable switches and start-up: name, w, l, first column, {drain count gate}
-set switches_n {
-    MIN   0.5   0.15  ENB  {VSS 1 EN}
-    MXNB  0.42  0.5   NB   {VSS 1 ENB}
-    MXNBF 0.42  0.5   NBF  {VSS 1 ENB}
-    MXVA  0.42  1     VA   {VSS 1 ENB}
-    MXVB  0.42  1     VB   {VSS 1 ENB}
-    MSD   0.42  0.5   SU   {VSS 1 ENB}
-    MSK   0.42  2     PG   {VSS 1 SU}
-    MSF   1     0.5   NBF  {NB 1 SU}
-}
-set switches_p {
-    MIP   1     0.15  ENB  {VDD 1 EN}
-    MXPG  0.42  0.5   PG   {VDD 1 EN}
-    MXX1  0.42  0.5   X1   {VDD 1 EN}
-    MXS   0.42  0.5   SUM  {VDD 1 EN}
-    MSP   0.42  20    SU   {VDD 1 ENB}
-}
-
-# res_high_po 0.69: name, bottom net, far net, total length, segments
-# The kit's model adds a head of about 520 Ohm to every segment, so the
-# segments are long (at most 130 um) to keep each resistor within 0.9% of
-# its single schematic instance.
-set resistors {
-    RC      VSS  RCT   520.21   5
-    RP      VBQ  VB    24.3     1
-    RF      NBF  NB    1000     8
-    RK1     VKM  VKT   376.75   3
-    RK2     VSS  VKM   467.71   4
-    RE      VSS  EH    166.18   2
-    RS      KA   KB    270.9    3
-}
-
-# Loop-break resistors, drawn beside the CTAT pair. RLOOPC lies in series
-# with MC1's gate, which every path of the CTAT loop passes, and sits next to
-# the CTAT pair so that little wiring couples into RCTG.
-set breaks {
-    RLOOPC  RCTG RCT   1        1
-    RLOOPA  PG   A1O   4        1
-}
-
-# MIM units: name, top plate, bottom plate, side, units
-set capacitors {
-    CC  PC   RCT  20     1
-    CA  A1O  X1   28.25  2
-    CF  NBF  VSS  22.4   4
-}
-
-# ----------------------------------------------------------------------------
 # Drawing primitives
 # ----------------------------------------------------------------------------
 
@@ -185,40 +111,54 @@ proc stack {x y} {
     via via2 $x $y
 }
 
-# Tracks, spines and port labels, with the spines left of x = limit
-proc finish_routing {spine_x0 limit ports} {
-    global reach_min reach_max channel_nets spine_pitch
-    set nets {}
-    foreach key [array names reach_min] {
-        set net [lindex [split $key ,] 1]
-        lappend uses($net) $key
-        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+# Tracks, spines and port labels. Spines come from a table of net and x,
+# left of x = limit, and every net with tracks in two channels or a port
+# needs one.
+proc draw_tracks {spines limit ports} {
+    global reach_min reach_max spine_pitch
+    array set spine $spines
+    foreach key [lsort [array names reach_min]] {
+        lassign [split $key ,] channel net
+        lappend channels($net) $channel
     }
-    set index 0
-    foreach net [lsort $nets] {
-        set spined [expr {[llength $uses($net)] > 1 || [lsearch -exact $ports $net] >= 0}]
-        set x [expr {$spine_x0 + $index * $spine_pitch}]
+
+    # Table check
+    set missing {}
+    foreach net [lsort [array names channels]] {
+        set shared [expr {[llength $channels($net)] > 1 || $net in $ports}]
+        if {$shared && ![info exists spine($net)]} { lappend missing $net }
+    }
+    if {$missing ne ""} { error "no spine for $missing" }
+    set previous -1e9
+    foreach {net x} [lsort -real -stride 2 -index 1 $spines] {
+        if {![info exists channels($net)]} { error "spine of $net has no track" }
+        if {$x > $limit} { error "spine of $net at x = $x runs into the rows" }
+        if {$x - $previous < $spine_pitch - 0.01} { error "spine of $net at x = $x is too close to its neighbour" }
+        set previous $x
+    }
+
+    foreach net [array names channels] {
+        set spined [info exists spine($net)]
         set low 1e9
         set high -1e9
-        foreach key $uses($net) {
-            set channel [lindex [split $key ,] 0]
+        foreach channel $channels($net) {
             set y [track_y $channel $net]
-            set left $reach_min($key)
+            set left $reach_min($channel,$net)
             if {$spined} {
-                set left [expr {min($left, $x)}]
-                via via2 $x $y
+                set left [expr {min($left, $spine($net))}]
+                via via2 $spine($net) $y
                 set low [expr {min($low, $y)}]
                 set high [expr {max($high, $y)}]
             }
-            rect metal2 [expr {$left - 0.19}] [expr {$y - 0.19}] [expr {$reach_max($key) + 0.19}] [expr {$y + 0.19}]
+            rect metal2 [expr {$left - 0.19}] [expr {$y - 0.19}] \
+                [expr {$reach_max($channel,$net) + 0.19}] [expr {$y + 0.19}]
         }
         if {$spined} {
-            if {$x > $limit} { error "spine of $net at x = $x runs into the rows" }
+            set x $spine($net)
             set high [expr {max($high, $low + 1.0)}]
             rect metal3 [expr {$x - 0.19}] [expr {$low - 0.19}] [expr {$x + 0.19}] [expr {$high + 0.19}]
-            incr index
         }
-        if {[lsearch -exact $ports $net] >= 0} {
+        if {$net in $ports} {
             box [grid [expr {$x - 0.19}]] [grid [expr {$low - 0.19}]] \
                 [grid [expr {$x + 0.19}]] [grid [expr {$low + 0.19}]]
             label $net FreeSans 0.3 0 0 0 c metal3
@@ -230,30 +170,13 @@ proc finish_routing {spine_x0 limit ports} {
 # ----------------------------------------------------------------------------
 # Transistor rows
 # ----------------------------------------------------------------------------
-# A row is one generator call with shared diffusion. Its columns alternate
-# between the rail and the drains, and a group {net count gate} adds that
-# many unit fingers, "=" as net repeats the column for a shorted dummy.
+# A row is given as device, finger w, l and its columns as seen from the
+# left: the diffusion nets, with each finger's gate in parentheses between
+# two of them. A bar "|" breaks the diffusion, and the next part is drawn by
+# its own generator call 2 um to the right. A finger whose gate and both
+# sides are one net is a dummy, which LVS drops.
 
-proc fingers {start rail groups} {
-    set columns [list $start]
-    set gates {}
-    set current $start
-    foreach {net count gate} $groups {
-        for {set i 0} {$i < $count} {incr i} {
-            if {$net eq "="} {
-                set next $current
-            } elseif {$current eq $net} {
-                set next $rail
-            } else {
-                set next $net
-            }
-            lappend columns $next
-            lappend gates $gate
-            set current $next
-        }
-    }
-    return [list $columns $gates]
-}
+set island_gap 2.0
 
 # Geometry of the kit's generator with topc 1, botc 0 (measured on its output)
 proc mos_shift {device} {
@@ -261,57 +184,107 @@ proc mos_shift {device} {
     return {0.155 0.16 0.715}
 }
 
-# Draws the row with its ring's lower left corner at (x, y), returns the right edge
-proc mos_row {device w l x y row bulk channel} {
-    lassign $row columns gates
+
+# Draws row $name with its first ring's lower left corner at (x, y), prints
+# the centroid of every group of the groups table found in it, returns the
+# right edge
+proc mos_row {name x y bulk channel} {
+    global rows groups island_gap
+    lassign $rows($name) device w l columns
     lassign [mos_shift $device] shift head ring
-    set nf [llength $gates]
     set pitch [expr {$l + 0.29}]
-    set width [expr {$nf * $pitch + 1.31}]
-    set xc [on_grid [expr {$x + $width / 2.0}]]
     set yc [on_grid [expr {$y + $w / 2.0 + $ring}]]
-
-    set params [dict merge [sky130::sky130_fd_pr__${device}_defaults] \
-        [list w $w l $l nf $nf botc 0 topc 1 viagl 100]]
-    generate sky130_fd_pr__$device $params $xc $yc
-
     set bottom [expr {$yc - $w / 2.0 - $shift}]
     set top [expr {$yc + $w / 2.0 - $shift}]
-    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    set left $x
 
-    for {set k 0} {$k <= $nf} {incr k} {
-        drop metal1 [lindex $columns $k] [expr {$x0 + $k * $pitch}] [expr {$bottom + 0.1}] $channel
-    }
-
-    # Gate bar over each run of fingers with one gate net
-    set bar0 [expr {$top + $head}]
-    set bar1 [expr {$bar0 + 0.23}]
-    set first 0
-    for {set k 1} {$k <= $nf} {incr k} {
-        if {$k == $nf || [lindex $gates $k] ne [lindex $gates $first]} {
-            set left [expr {$x0 + $first * $pitch + 0.165}]
-            set right [expr {$x0 + $k * $pitch - 0.165}]
-            rect metal1 $left $bar0 $right $bar1
-            set middle [expr {($first + $k) / 2}]
-            set xg [expr {$x0 + ($middle + 0.5) * $pitch}]
-            set yg [expr {$bar1 + 0.4}]
-            rect metal1 [expr {$xg - 0.16}] $bar0 [expr {$xg + 0.16}] $yg
-            stack $xg $yg
-            drop metal3 [lindex $gates $first] $xg $yg $channel
-            set first $k
+    set islands {}
+    set island {}
+    foreach token $columns {
+        if {$token eq "|"} {
+            lappend islands $island
+            set island {}
+        } else {
+            lappend island $token
         }
     }
+    lappend islands $island
 
-    set xr [expr {$x0 - 0.57}]
-    drop metal1 $bulk $xr [expr {$yc}] $channel
-    return [expr {$x + $width}]
+    foreach island $islands {
+        set nets {}
+        set gates {}
+        foreach {net gate} $island {
+            if {[string match (* $net]} { error "row $name: gate $net where a diffusion net belongs" }
+            lappend nets $net
+            if {$gate eq ""} { continue }
+            if {![regexp {^\((.+)\)$} $gate -> gate]} { error "row $name: $gate is not a gate in parentheses" }
+            lappend gates $gate
+        }
+        if {[llength $island] < 3 || [llength $island] % 2 == 0} {
+            error "row $name: a part must start and end with a diffusion net"
+        }
+
+        set nf [llength $gates]
+        set width [expr {$nf * $pitch + 1.31}]
+        set xc [on_grid [expr {$x + $width / 2.0}]]
+        set params [dict merge [sky130::sky130_fd_pr__${device}_defaults] \
+            [list w $w l $l nf $nf botc 0 topc 1 viagl 100]]
+        generate sky130_fd_pr__$device $params $xc $yc
+        set x0 [expr {$xc - $nf * $pitch / 2.0}]
+
+        for {set k 0} {$k <= $nf} {incr k} {
+            drop metal1 [lindex $nets $k] [expr {$x0 + $k * $pitch}] [expr {$bottom + 0.1}] $channel
+        }
+
+        # Gate bar over each run of fingers with one gate net
+        set bar0 [expr {$top + $head}]
+        set bar1 [expr {$bar0 + 0.23}]
+        set first 0
+        for {set k 1} {$k <= $nf} {incr k} {
+            if {$k == $nf || [lindex $gates $k] ne [lindex $gates $first]} {
+                set start [expr {$x0 + $first * $pitch + 0.165}]
+                set end [expr {$x0 + $k * $pitch - 0.165}]
+                rect metal1 $start $bar0 $end $bar1
+                set middle [expr {($first + $k) / 2}]
+                set xg [expr {$x0 + ($middle + 0.5) * $pitch}]
+                set yg [expr {$bar1 + 0.4}]
+                rect metal1 [expr {$xg - 0.16}] $bar0 [expr {$xg + 0.16}] $yg
+                stack $xg $yg
+                drop metal3 [lindex $gates $first] $xg $yg $channel
+                set first $k
+            }
+        }
+
+        drop metal1 $bulk [expr {$x0 - 0.57}] $yc $channel
+
+        # Finger places by gate and diffusion nets
+        for {set k 0} {$k < $nf} {incr k} {
+            set sides [lsort [lrange $nets $k [expr {$k + 1}]]]
+            set gate [lindex $gates $k]
+            if {$sides eq [list $gate $gate]} { continue }
+            lappend places([list $gate {*}$sides]) [expr {$x0 + ($k + 0.5) * $pitch}]
+        }
+        set x [expr {$x + $width + $island_gap}]
+    }
+    set right [expr {$x - $island_gap}]
+
+    # Centroids
+    foreach {group drain gate source} $groups {
+        set key [list $gate {*}[lsort [list $drain $source]]]
+        if {![info exists places($key)]} { continue }
+        set sum 0.0
+        foreach place $places($key) { set sum [expr {$sum + $place}] }
+        set count [llength $places($key)]
+        puts [format "centroid %-8s %-5s x %8.3f  y %7.3f  fingers %2d  row centre %8.3f" \
+            $name $group [expr {$sum / $count}] $yc $count [expr {($left + $right) / 2.0}]]
+    }
+    return $right
 }
 
-# A dummy finger of its own on the rail, beside a row whose end column is a
-# signal net, so the dummy does not load that net
-proc lone_dummy {device w l x y rail bulk channel} {
-    set right [mos_row $device $w $l $x $y [fingers $rail $rail [list = 1 $rail]] $bulk $channel]
-    return [expr {$right + 2.0}]
+proc row_top {name y} {
+    global rows
+    lassign $rows($name) device w
+    return [mos_top $device $w $y]
 }
 
 # ----------------------------------------------------------------------------
@@ -319,21 +292,8 @@ proc lone_dummy {device w l x y rail bulk channel} {
 # ----------------------------------------------------------------------------
 # Segments side by side in one generator call. Each segment is named by a
 # list {net_bottom net_top}: "-" leaves an end to a jumper, "VSS VSS" is a
-# shorted dummy. Jumpers join ends on metal2 at one of two heights.
-
-# Segments and jumpers of one resistor from net a (bottom end) to net b in
-# n segments, so b is at the top end for an odd n
-proc chain {a b n} {
-    if {$n == 1} { return [list [list [list $a $b]] {}] }
-    set segments [list [list $a -]]
-    set jumpers {}
-    for {set i 1} {$i < $n - 1} {incr i} { lappend segments {- -} }
-    lappend segments [expr {$n % 2 ? [list - $b] : [list $b -]}]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        lappend jumpers $i [expr {$i + 1}] [expr {$i % 2 ? "bottom" : "top"}] 1
-    }
-    return [list $segments $jumpers]
-}
+# shorted dummy. Jumpers {from to end level} join the ends of two segments
+# on metal2 at one of two heights.
 
 proc res_row {w l x y segments jumpers bulk channel {above ""}} {
     global channel_nets
@@ -547,7 +507,149 @@ file mkdir build/gds
 # ----------------------------------------------------------------------------
 
 new_cell bethall_bias
-set x0 40.0
+set x0 27.0
+
+# Matched groups, whose centroids the rows print: name, drain, gate, source
+set groups {
+    MC1   PCD    RCTG   TA2
+    MC2   PC     VA     TA2
+    MA1   X1     VB     TA1
+    MA2   X1D    VA     TA1
+    MC3   PCD    PCD    VDD
+    MC4   PC     PCD    VDD
+    MP1   VA     PG     VDD
+    MP2   VB     PG     VDD
+    MPNB  NB     PG     VDD
+    MPK   VKT    PG     VDD
+    MPC   RCT    PC     VDD
+    MPB   SUM    PC     VDD
+    MA3   X1D    X1D    VDD
+    MA4   X1     X1D    VDD
+    MNA   SUM    NB     VSS
+    MNB   NB     NB     VSS
+    MKT   KA     NB     VSS
+    MA7   A1O    NBF    VSS
+    MSN   SU     NBF    VSS
+    MA5   TA1    NBF    VSS
+    MPS   SUM    SUM    VDD
+    MPO   IBIAS  SUM    VDD
+}
+
+# Transistor rows: name, device, finger w, l, columns
+foreach {name device w l columns} {
+    a2_pair   nfet_01v8_lvt  4     4     {VSS (VSS) VSS | PCD (RCTG) TA2 (VA) PC | VSS (VSS) VSS}
+    a2_tail   nfet_01v8      2     8     {VSS (VSS) VSS (NB) TA2 (TA2) TA2}
+    knee_a    nfet_01v8_lvt  4     4     {VDD (VKT) KA}
+    knee_b    nfet_01v8_lvt  4     4     {SUM (VA) KB}
+    a1_pair   nfet_01v8_lvt  7.5   10    {
+        TA1 (TA1) TA1 (VB) X1 (VB) TA1 (VA) X1D (VA) TA1
+                      (VA) X1D (VA) TA1 (VB) X1 (VB) TA1 (TA1) TA1
+    }
+    MXPC      pfet_01v8      0.42  0.5   {PC (EN) VDD}
+    a2_load   pfet_01v8_lvt  8     4     {VDD (VDD) VDD | PCD (PCD) VDD (PCD) PC | VDD (VDD) VDD}
+    mirror    pfet_01v8_lvt  4     4     {
+        VDD (VDD) VDD (PG) VKT (PG) VDD (PG) NB (PG) VDD (PG) VA (PG) VDD (PG) VB (PG) VDD
+                      (PG) VA (PG) VDD (PG) VB (PG) VDD (PC) RCT (PC) VDD (PC) SUM
+                      (PC) VDD (PC) RCT (PC) VDD (PG) VB (PG) VDD (PG) VA (PG) VDD
+                      (PG) VB (PG) VDD (PG) VA (PG) VDD (PG) NB (PG) VDD (PG) VKT (PG) VDD (VDD) VDD
+    }
+    a1_load   pfet_01v8_lvt  4     4     {X1D (X1D) X1D (X1D) VDD (X1D) X1 (X1D) VDD (X1D) X1D (X1D) X1D}
+    a1_out    pfet_01v8_lvt  8     4     {
+        VDD (VDD) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (VDD) VDD
+    }
+    nb_sink   nfet_01v8      2     8     {
+        KA (KA) KA (NB) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (VSS) VSS |
+        VSS (VSS) VSS (NB) SUM (NB) VSS (NB) SUM (SUM) SUM |
+        VSS (VSS) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (NB) KA (KA) KA
+    }
+    nbf_sink  nfet_01v8      2     8     {
+        A1O (A1O) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (NBF) VSS (NBF) TA1
+                      (NBF) VSS (NBF) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (A1O) A1O
+    }
+    output    pfet_01v8_lvt  16    8     {
+        VDD (VDD) VDD (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD
+                      (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD (VDD) VDD
+    }
+    MIN       nfet_01v8      0.5   0.15  {ENB (EN) VSS}
+    MXNB      nfet_01v8      0.42  0.5   {NB (ENB) VSS}
+    MXNBF     nfet_01v8      0.42  0.5   {NBF (ENB) VSS}
+    MXVA      nfet_01v8      0.42  1     {VA (ENB) VSS}
+    MXVB      nfet_01v8      0.42  1     {VB (ENB) VSS}
+    MSD       nfet_01v8      0.42  0.5   {SU (ENB) VSS}
+    MSK       nfet_01v8      0.42  2     {PG (SU) VSS}
+    MSF       nfet_01v8      1     0.5   {NBF (SU) NB}
+    MIP       pfet_01v8      1     0.15  {ENB (EN) VDD}
+    MXPG      pfet_01v8      0.42  0.5   {PG (EN) VDD}
+    MXX1      pfet_01v8      0.42  0.5   {X1 (EN) VDD}
+    MXS       pfet_01v8      0.42  0.5   {SUM (EN) VDD}
+    MSP       pfet_01v8      0.42  20    {SU (ENB) VDD}
+} {
+    set rows($name) [list $device $w $l $columns]
+}
+
+# res_high_po 0.69 in straight segments, left to right: name, length,
+# segments, jumpers. The kit's model adds a head of about 520 Ohm to every
+# segment, so the segments are long (at most 130 um) to keep each resistor
+# within 0.9% of its single schematic instance.
+set resistors {
+    RC    520.21  {{VSS -} {- -} {- -} {- -} {- RCT}}
+                  {0 1 top 1  1 2 bottom 1  2 3 top 1  3 4 bottom 1}
+    RP    24.3    {{VBQ VB}}
+                  {}
+    RF    1000    {{NBF -} {- -} {- -} {- -} {- -} {- -} {- -} {NB -}}
+                  {0 1 top 1  1 2 bottom 1  2 3 top 1  3 4 bottom 1  4 5 top 1  5 6 bottom 1  6 7 top 1}
+    RK1   376.75  {{VKM -} {- -} {- VKT}}
+                  {0 1 top 1  1 2 bottom 1}
+    RK2   467.71  {{VSS -} {- -} {- -} {VKM -}}
+                  {0 1 top 1  1 2 bottom 1  2 3 top 1}
+    RE    166.18  {{VSS -} {EH -}}
+                  {0 1 top 1}
+    RS    270.9   {{KA -} {- -} {- KB}}
+                  {0 1 top 1  1 2 bottom 1}
+}
+
+# Loop-break resistors, drawn beside the CTAT pair. RLOOPC lies in series
+# with MC1's gate, which every path of the CTAT loop passes, and sits next to
+# the CTAT pair so that little wiring couples into RCTG.
+set breaks {
+    RLOOPC  1     {{RCTG RCT}}  {}
+    RLOOPA  4     {{PG A1O}}    {}
+}
+
+# MIM units: name, top plate, bottom plate, side, units
+set capacitors {
+    CC  PC   RCT  20     1
+    CA  A1O  X1   28.25  2
+    CF  NBF  VSS  22.4   4
+}
+
+# Spines: net, x. The CTAT loop's nets are nearest the rows.
+set spines {
+    VDD    1.0
+    VSS    2.0
+    EN     3.0
+    IBIAS  4.0
+    ENB    5.0
+    SU     6.0
+    NBF    7.0
+    NB     8.0
+    KA     9.0
+    EH     10.0
+    VKM    11.0
+    VBQ    12.0
+    VKT    13.0
+    SUM    14.0
+    TA1    15.0
+    A1O    16.0
+    X1     17.0
+    X1D    18.0
+    VA     19.0
+    VB     20.0
+    PG     21.0
+    PCD    22.0
+    PC     23.0
+    RCT    24.0
+}
 
 # Q1 in the centre of eight Q8 units, a ring of dummies around them
 set y [channel_under bjt 0 {VSS VA VBQ SUM VKM EH}]
@@ -565,29 +667,25 @@ set y [expr {$y + 5 * 6.44 + 1.0}]
 # is used above rise into the channel above the row, so RCT stays short.
 set y [channel_under res $y {VSS VBQ NB NBF VKM EH KA}]
 set longest 0
-foreach {name a b length count} $resistors {
-    set longest [expr {max($longest, $length / $count)}]
+foreach {name length segments jumpers} $resistors {
+    set longest [expr {max($longest, $length / [llength $segments])}]
 }
 set above [channel_under pairs [res_top $longest $y] \
-    {PCD PC VSS RCTG RCT PG A1O TA2 VDD KA VKT SUM KB VA VB TA1 X1 X1D}]
+    {PCD PC VSS RCTG RCT PG A1O TA2 VDD KA VKT SUM KB VA VB TA1 X1 X1D NB}]
 set x [res_row 0.69 $longest $x0 $y {{VSS VSS}} {} VSS res]
-foreach {name a b length count} $resistors {
-    lassign [chain $a $b $count] segments jumpers
-    set x [res_row 0.69 [expr {$length / $count}] [expr {$x + 1.0}] $y $segments $jumpers VSS res pairs]
+foreach {name length segments jumpers} $resistors {
+    set l [expr {$length / [llength $segments]}]
+    set x [res_row 0.69 $l [expr {$x + 1.0}] $y $segments $jumpers VSS res pairs]
 }
 set x [res_row 0.69 $longest [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
 set y $above
 
-# CTAT pair with its loop break and Miller capacitor, A1's loop break, knee
-# pair, A1 pair ABBA. The CTAT loop's nets are kept short, next to the
-# resistors and at the left of each row, because their wiring capacitance at
-# RCT sets the second pole of that loop.
+# CTAT pair with its loop break and Miller capacitor, A1's loop break, A2's
+# tail, knee pair, A1 pair ABBA. The CTAT loop's nets are kept short, next to
+# the resistors and at the left of each row, because their wiring
+# capacitance at RCT sets the second pole of that loop.
 set high $y
-set x [lone_dummy nfet_01v8_lvt $size(ctat_w) $size(ctat_l) $x0 $y VSS VSS pairs]
-set x [mos_row nfet_01v8_lvt $size(ctat_w) $size(ctat_l) $x $y [fingers PCD TA2 {
-    PCD 1 RCTG  PC 1 VA
-}] VSS pairs]
-set x [lone_dummy nfet_01v8_lvt $size(ctat_w) $size(ctat_l) [expr {$x + 2}] $y VSS VSS pairs]
+set x [expr {[mos_row a2_pair $x0 $y VSS pairs] + 2}]
 foreach part {RLOOPC CC RLOOPA} {
     foreach {name top bottom side count} $capacitors {
         if {$name eq $part} {
@@ -595,80 +693,58 @@ foreach part {RLOOPC CC RLOOPA} {
             set high [expr {max($high, [cap_top $side [expr {$y + 1.5}]])}]
         }
     }
-    foreach {name a b length count} $breaks {
+    foreach {name length segments jumpers} $breaks {
         if {$name eq $part} {
-            lassign [chain $a $b $count] segments jumpers
-            set x [res_row 0.69 [expr {$length / $count}] $x $y $segments $jumpers VSS pairs]
-            set high [expr {max($high, [res_top [expr {$length / $count}] $y])}]
+            set l [expr {$length / [llength $segments]}]
+            set x [res_row 0.69 $l $x $y $segments $jumpers VSS pairs]
+            set high [expr {max($high, [res_top $l $y])}]
             set x [expr {$x + 1.0}]
         }
     }
 }
-set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) $x $y [fingers VDD KA {KA 1 VKT}] VSS pairs]
-set x [mos_row nfet_01v8_lvt $size(knee_w) $size(knee_l) [expr {$x + 2}] $y [fingers SUM KB {KB 1 VA}] VSS pairs]
-set x [mos_row nfet_01v8_lvt $size(a1_w) $size(a1_l) [expr {$x + 2}] $y [fingers TA1 TA1 {
-    = 1 TA1  X1 2 VB  X1D 2 VA  X1D 2 VA  X1 2 VB  = 1 TA1
-}] VSS pairs]
-set y [expr {max($high, [mos_top nfet_01v8_lvt $size(a1_w) $y])}]
+set x [mos_row a2_tail [expr {$x + 1}] $y VSS pairs]
+set x [mos_row knee_a [expr {$x + 2}] $y VSS pairs]
+set x [mos_row knee_b [expr {$x + 2}] $y VSS pairs]
+set x [mos_row a1_pair [expr {$x + 2}] $y VSS pairs]
+set y [expr {max($high, [row_top a1_pair $y])}]
 
-# CTAT switch, CTAT loads, CTAT and PTAT mirrors, A1 loads, A1 output stage
-set y [channel_under mirrors $y {PC PCD VDD RCT SUM EN PG VA VB NB VKT X1D X1 A1O}]
-set x [mos_row pfet_01v8 0.42 0.5 $x0 $y [fingers PC - {VDD 1 EN}] VDD mirrors]
-set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) $x $y [fingers PCD VDD {
-    PCD 1 PCD  PC 1 PCD
-}] VDD mirrors]
-set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers SUM VDD {
-    SUM 1 PC  RCT 2 PC  VA 2 PG  VB 2 PG  NB 2 PG  VKT 2 PG  VB 2 PG  VA 2 PG  = 1 VDD
-}] VDD mirrors]
-set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) $x $y [fingers X1D VDD {
-    X1D 1 X1D  X1 1 X1D
-}] VDD mirrors]
-set x [lone_dummy pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y VDD VDD mirrors]
-set x [mos_row pfet_01v8_lvt $size(mirror_w) $size(mirror_l) [expr {$x + 2}] $y [fingers VDD VDD {
-    = 1 VDD  A1O 6 X1  = 1 VDD
-}] VDD mirrors]
-set y [mos_top pfet_01v8_lvt $size(mirror_w) $y]
+# CTAT switch, CTAT loads, CTAT and PTAT mirrors, A1 loads
+set y [channel_under mirrors $y {PC PCD VDD RCT SUM EN PG VA VB NB VKT X1D X1}]
+set x [mos_row MXPC $x0 $y VDD mirrors]
+set x [mos_row a2_load [expr {$x + 2}] $y VDD mirrors]
+set x [mos_row mirror [expr {$x + 4}] $y VDD mirrors]
+mos_row a1_load [expr {$x + 2}] $y VDD mirrors
+set y [row_top a2_load $y]
 
-# NB sinks: MNB, MC5, MKT, MNA
-set y [channel_under sinks $y {VSS TA2 SUM NB KA}]
-mos_row nfet_01v8 $size(sink_w) $size(sink_l) $x0 $y [fingers TA2 VSS {
-    = 1 TA2  TA2 1 NB  SUM 2 NB  NB 2 NB  SUM 2 NB  SUM 2 NB  KA 2 NB
-    SUM 2 NB  NB 2 NB  SUM 2 NB  SUM 1 NB  = 1 SUM
-}] VSS sinks
-set y [mos_top nfet_01v8 $size(sink_w) $y]
+# NB sinks
+set y [channel_under sinks $y {VSS SUM NB KA}]
+mos_row nb_sink $x0 $y VSS sinks
+set y [row_top nb_sink $y]
 
-# NBF sinks: MA7, MSN, MA5
+# NBF sinks
 set y [channel_under filtered $y {VSS A1O SU TA1 NBF}]
-mos_row nfet_01v8 $size(sink_w) $size(sink_l) $x0 $y [fingers VSS VSS {
-    = 1 VSS  A1O 2 NBF  SU 2 NBF  A1O 2 NBF  TA1 2 NBF  A1O 2 NBF  SU 2 NBF  = 1 VSS
-}] VSS filtered
-set y [mos_top nfet_01v8 $size(sink_w) $y]
+mos_row nbf_sink $x0 $y VSS filtered
+set y [row_top nbf_sink $y]
 
-# Output mirror MPS, MPO
-set y [channel_under output $y {VDD SUM IBIAS}]
-mos_row pfet_01v8_lvt $size(output_w) $size(output_l) $x0 $y [fingers VDD VDD {
-    = 1 VDD  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  SUM 2 SUM  IBIAS 2 SUM  IBIAS 2 SUM  = 1 VDD
-}] VDD output
-set y [mos_top pfet_01v8_lvt $size(output_w) $y]
+# Output mirror, A1 output stage
+set y [channel_under output $y {VDD SUM IBIAS X1 A1O}]
+set x [mos_row output $x0 $y VDD output]
+mos_row a1_out [expr {$x + 4}] $y VDD output
+set y [row_top output $y]
 
 # Enable switches and start-up, n side
 set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG}]
 set x $x0
-foreach {name w l start groups} $switches_n {
-    set x [mos_row nfet_01v8 $w $l $x $y [fingers $start - $groups] VSS switches_n]
-    set x [expr {$x + 2}]
+foreach name {MIN MXNB MXNBF MXVA MXVB MSD MSK MSF} {
+    set x [expr {[mos_row $name $x $y VSS switches_n] + 2}]
 }
 set y [mos_top nfet_01v8 1 $y]
 
 # Enable switches and start-up, p side
 set y [channel_under switches_p $y {VDD ENB EN PG X1 SUM SU}]
 set x $x0
-foreach {name w l start groups} $switches_p {
-    set x [mos_row pfet_01v8 $w $l $x $y [fingers $start - $groups] VDD switches_p]
-    set x [expr {$x + 2}]
+foreach name {MIP MXPG MXX1 MXS MSP} {
+    set x [expr {[mos_row $name $x $y VDD switches_p] + 2}]
 }
 set y [mos_top pfet_01v8 1 $y]
 
@@ -681,7 +757,7 @@ foreach {name top bottom side count} $capacitors {
     }
 }
 
-finish_routing 1.0 [expr {$x0 - 1.5}] {VDD VSS EN IBIAS}
+draw_tracks $spines [expr {$x0 - 1.5}] {VDD VSS EN IBIAS}
 write_cell bethall_bias
 
 # ----------------------------------------------------------------------------
@@ -690,42 +766,80 @@ write_cell bethall_bias
 
 new_cell bethall_preamp
 set x0 15.0
+set groups {}
+
+# Device sizes (um). Transistor rows are unit fingers, so a unit's w is one
+# finger's width. The pair's fingers are 25 um wide because every n
+# diffusion must lie within 15 um of a p tap (LU.2) and the taps are the
+# rings of the rows.
+array set size {
+    pair_w   25      pair_l   3     pair_fingers 120  pair_rows   4
+    tail_w   10      tail_l   3     tail_unit    12   tail_sinks  8   tail_rows  2
+    load_l   26.6    load_segs 2
+}
+
+# Input switches: name, w, l, copies, columns
+set switches_in {
+    MSP   10    0.15  4  {INP (VDD) GP}
+    MSH   10    0.15  1  {GP (CAL) GN}
+    MSN   10    0.15  4  {INN (CAL_B) GN}
+}
+
+# Spines: net, x
+set spines {
+    CAL    1.0
+    CAL_B  2.0
+    GN     3.0
+    GP     4.0
+    IBIAS  5.0
+    INN    6.0
+    INP    7.0
+    OUTN   8.0
+    OUTP   9.0
+    TAIL   10.0
+    VDD    11.0
+    VSS    12.0
+}
 
 # Tail mirror: sinks, diode, sinks in each row, a dummy at each end
 set sinks [expr {$size(tail_sinks) / $size(tail_rows) / 2 * $size(tail_unit)}]
 set diode [expr {$size(tail_unit) / $size(tail_rows)}]
+set rows(tail) [list nfet_01v8 $size(tail_w) $size(tail_l) [concat VSS (VSS) VSS \
+    [string repeat "(IBIAS) TAIL (IBIAS) VSS " [expr {$sinks / 2}]] \
+    [string repeat "(IBIAS) IBIAS (IBIAS) VSS " [expr {$diode / 2}]] \
+    [string repeat "(IBIAS) TAIL (IBIAS) VSS " [expr {$sinks / 2}]] (VSS) VSS]]
 set y [channel_under tail_0 0 {VSS TAIL IBIAS}]
 for {set r 0} {$r < $size(tail_rows)} {incr r} {
     if {$r > 0} { set y [channel_under tail_$r $y {VSS TAIL IBIAS}] }
-    mos_row nfet_01v8 $size(tail_w) $size(tail_l) $x0 $y [fingers VSS VSS [list \
-        = 1 VSS  TAIL $sinks IBIAS  IBIAS $diode IBIAS  TAIL $sinks IBIAS  = 1 VSS]] VSS tail_$r
-    set y [mos_top nfet_01v8 $size(tail_w) $y]
+    mos_row tail $x0 $y VSS tail_$r
+    set y [row_top tail $y]
 }
 
 # Input pair, rows alternate M1 M2 and M2 M1 about the centre. The track
 # order is mirrored with the rows, because each output's track lies beside
 # the other side's gate track and one order for every row coupled 24 fF from
 # OUTP to GP against under 1 fF from OUTN to GN.
-set half [expr {$size(pair_fingers) / $size(pair_rows)}]
+set pairs [expr {$size(pair_fingers) / $size(pair_rows) / 2}]
 for {set r 0} {$r < $size(pair_rows)} {incr r} {
     set straight [expr {$r % 4 == 0 || $r % 4 == 3}]
-    set left   [expr {$straight ? {OUTN GP} : {OUTP GN}}]
-    set right  [expr {$straight ? {OUTP GN} : {OUTN GP}}]
+    lassign [expr {$straight ? {OUTN GP} : {OUTP GN}}] left_drain left_gate
+    lassign [expr {$straight ? {OUTP GN} : {OUTN GP}}] right_drain right_gate
     set tracks [expr {$straight ? {TAIL OUTN OUTP GP GN VSS} : {TAIL OUTP OUTN GN GP VSS}}]
+    set rows(pair) [list nfet_01v8 $size(pair_w) $size(pair_l) [concat TAIL (TAIL) TAIL \
+        [string repeat "($left_gate) $left_drain ($left_gate) TAIL " $pairs] \
+        [string repeat "($right_gate) $right_drain ($right_gate) TAIL " $pairs] (TAIL) TAIL]]
     set y [channel_under pair_$r $y $tracks]
-    mos_row nfet_01v8 $size(pair_w) $size(pair_l) $x0 $y [fingers TAIL TAIL [list \
-        = 1 TAIL  [lindex $left 0] $half [lindex $left 1] \
-        [lindex $right 0] $half [lindex $right 1]  = 1 TAIL]] VSS pair_$r
-    set y [mos_top nfet_01v8 $size(pair_w) $y]
+    mos_row pair $x0 $y VSS pair_$r
+    set y [row_top pair $y]
 }
 
 # Input switches, each finger a device of its own
 set y [channel_under switches $y {INP GP INN GN VDD CAL CAL_B VSS}]
 set x $x0
-foreach {name w l copies start groups} $switches_in {
+foreach {name w l copies columns} $switches_in {
+    set rows($name) [list nfet_01v8 $w $l $columns]
     for {set i 0} {$i < $copies} {incr i} {
-        set x [mos_row nfet_01v8 $w $l $x $y [fingers $start - $groups] VSS switches]
-        set x [expr {$x + 2}]
+        set x [expr {[mos_row $name $x $y VSS switches] + 2}]
     }
 }
 set y [mos_top nfet_01v8 10 $y]
@@ -754,7 +868,7 @@ lappend segments {VSS VSS}
 set y [channel_under loads $y {VDD OUTN OUTP VSS}]
 res_row 1.41 $size(load_l) $x0 $y $segments $jumpers VSS loads
 
-finish_routing 1.0 [expr {$x0 - 1.5}] {VDD VSS INP INN OUTP OUTN IBIAS CAL CAL_B}
+draw_tracks $spines [expr {$x0 - 1.5}] {VDD VSS INP INN OUTP OUTN IBIAS CAL CAL_B}
 write_cell bethall_preamp
 
 quit -noprompt
