@@ -178,12 +178,16 @@ proc draw_tracks {spines limit ports} {
 
 set island_gap 2.0
 
+proc row {name device w l columns} {
+    global rows
+    set rows($name) [list $device $w $l $columns]
+}
+
 # Geometry of the kit's generator with topc 1, botc 0 (measured on its output)
 proc mos_shift {device} {
     if {[string match pfet* $device]} { return {0.18 0.205 0.74} }
     return {0.155 0.16 0.715}
 }
-
 
 # Draws row $name with its first ring's lower left corner at (x, y), prints
 # the centroid of every group of the groups table found in it, returns the
@@ -281,10 +285,15 @@ proc mos_row {name x y bulk channel} {
     return $right
 }
 
-proc row_top {name y} {
+# Top of the tallest of the rows placed side by side from y
+proc row_top {names y} {
     global rows
-    lassign $rows($name) device w
-    return [mos_top $device $w $y]
+    set top $y
+    foreach name $names {
+        lassign $rows($name) device w
+        set top [expr {max($top, [mos_top $device $w $y])}]
+    }
+    return $top
 }
 
 # ----------------------------------------------------------------------------
@@ -535,57 +544,66 @@ set groups {
     MPO   IBIAS  SUM    VDD
 }
 
-# Transistor rows: name, device, finger w, l, columns
-foreach {name device w l columns} {
-    a2_pair   nfet_01v8_lvt  4     4     {VSS (VSS) VSS | PCD (RCTG) TA2 (VA) PC | VSS (VSS) VSS}
-    a2_tail   nfet_01v8      2     8     {VSS (VSS) VSS (NB) TA2 (TA2) TA2}
-    knee_a    nfet_01v8_lvt  4     4     {VDD (VKT) KA}
-    knee_b    nfet_01v8_lvt  4     4     {SUM (VA) KB}
-    a1_pair   nfet_01v8_lvt  7.5   10    {
-        TA1 (TA1) TA1 (VB) X1 (VB) TA1 (VA) X1D (VA) TA1
-                      (VA) X1D (VA) TA1 (VB) X1 (VB) TA1 (TA1) TA1
-    }
-    MXPC      pfet_01v8      0.42  0.5   {PC (EN) VDD}
-    a2_load   pfet_01v8_lvt  8     4     {VDD (VDD) VDD | PCD (PCD) VDD (PCD) PC | VDD (VDD) VDD}
-    mirror    pfet_01v8_lvt  4     4     {
-        VDD (VDD) VDD (PG) VKT (PG) VDD (PG) NB (PG) VDD (PG) VA (PG) VDD (PG) VB (PG) VDD
-                      (PG) VA (PG) VDD (PG) VB (PG) VDD (PC) RCT (PC) VDD (PC) SUM
-                      (PC) VDD (PC) RCT (PC) VDD (PG) VB (PG) VDD (PG) VA (PG) VDD
-                      (PG) VB (PG) VDD (PG) VA (PG) VDD (PG) NB (PG) VDD (PG) VKT (PG) VDD (VDD) VDD
-    }
-    a1_load   pfet_01v8_lvt  4     4     {X1D (X1D) X1D (X1D) VDD (X1D) X1 (X1D) VDD (X1D) X1D (X1D) X1D}
-    a1_out    pfet_01v8_lvt  8     4     {
-        VDD (VDD) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (VDD) VDD
-    }
-    nb_sink   nfet_01v8      2     8     {
-        KA (KA) KA (NB) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (VSS) VSS |
-        VSS (VSS) VSS (NB) SUM (NB) VSS (NB) SUM (SUM) SUM |
-        VSS (VSS) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (NB) KA (KA) KA
-    }
-    nbf_sink  nfet_01v8      2     8     {
-        A1O (A1O) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (NBF) VSS (NBF) TA1
-                      (NBF) VSS (NBF) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (A1O) A1O
-    }
-    output    pfet_01v8_lvt  16    8     {
-        VDD (VDD) VDD (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD
-                      (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD (VDD) VDD
-    }
-    MIN       nfet_01v8      0.5   0.15  {ENB (EN) VSS}
-    MXNB      nfet_01v8      0.42  0.5   {NB (ENB) VSS}
-    MXNBF     nfet_01v8      0.42  0.5   {NBF (ENB) VSS}
-    MXVA      nfet_01v8      0.42  1     {VA (ENB) VSS}
-    MXVB      nfet_01v8      0.42  1     {VB (ENB) VSS}
-    MSD       nfet_01v8      0.42  0.5   {SU (ENB) VSS}
-    MSK       nfet_01v8      0.42  2     {PG (SU) VSS}
-    MSF       nfet_01v8      1     0.5   {NBF (SU) NB}
-    MIP       pfet_01v8      1     0.15  {ENB (EN) VDD}
-    MXPG      pfet_01v8      0.42  0.5   {PG (EN) VDD}
-    MXX1      pfet_01v8      0.42  0.5   {X1 (EN) VDD}
-    MXS       pfet_01v8      0.42  0.5   {SUM (EN) VDD}
-    MSP       pfet_01v8      0.42  20    {SU (ENB) VDD}
-} {
-    set rows($name) [list $device $w $l $columns]
+# A2 pair between dummies of its own, A2 tail, knee pair, A1 pair ABBA
+row a2_pair   nfet_01v8_lvt  4     4     {VSS (VSS) VSS | PCD (RCTG) TA2 (VA) PC | VSS (VSS) VSS}
+row a2_tail   nfet_01v8      2     8     {VSS (VSS) VSS (NB) TA2 (TA2) TA2}
+row knee_a    nfet_01v8_lvt  4     4     {VDD (VKT) KA}
+row knee_b    nfet_01v8_lvt  4     4     {SUM (VA) KB}
+row a1_pair   nfet_01v8_lvt  7.5   10    {
+    TA1 (TA1) TA1 (VB) X1 (VB) TA1 (VA) X1D (VA) TA1
+                  (VA) X1D (VA) TA1 (VB) X1 (VB) TA1 (TA1) TA1
 }
+
+# CTAT switch and loads, PTAT and CTAT mirrors, A1 loads and output stage.
+# The mirror and A1 rows are drawn in half units (w 4 for the schematic's 8),
+# so every group has an even count and MPB's two halves share SUM at the
+# centre.
+row MXPC      pfet_01v8      0.42  0.5   {PC (EN) VDD}
+row a2_load   pfet_01v8_lvt  8     4     {VDD (VDD) VDD | PCD (PCD) VDD (PCD) PC | VDD (VDD) VDD}
+row mirror    pfet_01v8_lvt  4     4     {
+    VDD (VDD) VDD (PG) VKT (PG) VDD (PG) NB (PG) VDD (PG) VA (PG) VDD (PG) VB (PG) VDD
+                  (PG) VA (PG) VDD (PG) VB (PG) VDD (PC) RCT (PC) VDD (PC) SUM
+                  (PC) VDD (PC) RCT (PC) VDD (PG) VB (PG) VDD (PG) VA (PG) VDD
+                  (PG) VB (PG) VDD (PG) VA (PG) VDD (PG) NB (PG) VDD (PG) VKT (PG) VDD (VDD) VDD
+}
+row a1_load   pfet_01v8_lvt  4     4     {X1D (X1D) X1D (X1D) VDD (X1D) X1 (X1D) VDD (X1D) X1D (X1D) X1D}
+row a1_out    pfet_01v8_lvt  4     4     {
+    VDD (VDD) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD
+                  (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (VDD) VDD
+}
+
+# NB sinks. MNA's odd unit has a diffusion of its own at the centre, because
+# in one shared diffusion an odd group can only end a row.
+row nb_sink   nfet_01v8      2     8     {
+    KA (KA) KA (NB) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (VSS) VSS |
+    VSS (VSS) VSS (NB) SUM (NB) VSS (NB) SUM (SUM) SUM |
+    VSS (VSS) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (NB) KA (KA) KA
+}
+
+# NBF sinks, output mirror
+row nbf_sink  nfet_01v8      2     8     {
+    A1O (A1O) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (NBF) VSS (NBF) TA1
+                  (NBF) VSS (NBF) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (A1O) A1O
+}
+row output    pfet_01v8_lvt  16    8     {
+    VDD (VDD) VDD (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD
+                  (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD (VDD) VDD
+}
+
+# Enable switches and start-up
+row MIN       nfet_01v8      0.5   0.15  {ENB (EN) VSS}
+row MXNB      nfet_01v8      0.42  0.5   {NB (ENB) VSS}
+row MXNBF     nfet_01v8      0.42  0.5   {NBF (ENB) VSS}
+row MXVA      nfet_01v8      0.42  1     {VA (ENB) VSS}
+row MXVB      nfet_01v8      0.42  1     {VB (ENB) VSS}
+row MSD       nfet_01v8      0.42  0.5   {SU (ENB) VSS}
+row MSK       nfet_01v8      0.42  2     {PG (SU) VSS}
+row MSF       nfet_01v8      1     0.5   {NBF (SU) NB}
+row MIP       pfet_01v8      1     0.15  {ENB (EN) VDD}
+row MXPG      pfet_01v8      0.42  0.5   {PG (EN) VDD}
+row MXX1      pfet_01v8      0.42  0.5   {X1 (EN) VDD}
+row MXS       pfet_01v8      0.42  0.5   {SUM (EN) VDD}
+row MSP       pfet_01v8      0.42  20    {SU (ENB) VDD}
 
 # res_high_po 0.69 in straight segments, left to right: name, length,
 # segments, jumpers. The kit's model adds a head of about 520 Ohm to every
@@ -706,7 +724,7 @@ set x [mos_row a2_tail [expr {$x + 1}] $y VSS pairs]
 set x [mos_row knee_a [expr {$x + 2}] $y VSS pairs]
 set x [mos_row knee_b [expr {$x + 2}] $y VSS pairs]
 set x [mos_row a1_pair [expr {$x + 2}] $y VSS pairs]
-set y [expr {max($high, [row_top a1_pair $y])}]
+set y [expr {max($high, [row_top {a2_pair a2_tail knee_a knee_b a1_pair} $y])}]
 
 # CTAT switch, CTAT loads, CTAT and PTAT mirrors, A1 loads
 set y [channel_under mirrors $y {PC PCD VDD RCT SUM EN PG VA VB NB VKT X1D X1}]
@@ -714,7 +732,7 @@ set x [mos_row MXPC $x0 $y VDD mirrors]
 set x [mos_row a2_load [expr {$x + 2}] $y VDD mirrors]
 set x [mos_row mirror [expr {$x + 4}] $y VDD mirrors]
 mos_row a1_load [expr {$x + 2}] $y VDD mirrors
-set y [row_top a2_load $y]
+set y [row_top {MXPC a2_load mirror a1_load} $y]
 
 # NB sinks
 set y [channel_under sinks $y {VSS SUM NB KA}]
@@ -730,23 +748,25 @@ set y [row_top nbf_sink $y]
 set y [channel_under output $y {VDD SUM IBIAS X1 A1O}]
 set x [mos_row output $x0 $y VDD output]
 mos_row a1_out [expr {$x + 4}] $y VDD output
-set y [row_top output $y]
+set y [row_top {output a1_out} $y]
 
 # Enable switches and start-up, n side
 set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG}]
 set x $x0
-foreach name {MIN MXNB MXNBF MXVA MXVB MSD MSK MSF} {
+set switches {MIN MXNB MXNBF MXVA MXVB MSD MSK MSF}
+foreach name $switches {
     set x [expr {[mos_row $name $x $y VSS switches_n] + 2}]
 }
-set y [mos_top nfet_01v8 1 $y]
+set y [row_top $switches $y]
 
 # Enable switches and start-up, p side
 set y [channel_under switches_p $y {VDD ENB EN PG X1 SUM SU}]
 set x $x0
-foreach name {MIP MXPG MXX1 MXS MSP} {
+set switches {MIP MXPG MXX1 MXS MSP}
+foreach name $switches {
     set x [expr {[mos_row $name $x $y VDD switches_p] + 2}]
 }
-set y [mos_top pfet_01v8 1 $y]
+set y [row_top $switches $y]
 
 # Filter and A1 Miller capacitors, kept 1.5 um clear of the channel's metal3 (capm.11)
 set y [expr {[channel_under caps $y {VSS A1O X1 NBF}] + 1.5}]
@@ -804,10 +824,10 @@ set spines {
 # Tail mirror: sinks, diode, sinks in each row, a dummy at each end
 set sinks [expr {$size(tail_sinks) / $size(tail_rows) / 2 * $size(tail_unit)}]
 set diode [expr {$size(tail_unit) / $size(tail_rows)}]
-set rows(tail) [list nfet_01v8 $size(tail_w) $size(tail_l) [concat VSS (VSS) VSS \
+row tail nfet_01v8 $size(tail_w) $size(tail_l) [concat VSS (VSS) VSS \
     [string repeat "(IBIAS) TAIL (IBIAS) VSS " [expr {$sinks / 2}]] \
     [string repeat "(IBIAS) IBIAS (IBIAS) VSS " [expr {$diode / 2}]] \
-    [string repeat "(IBIAS) TAIL (IBIAS) VSS " [expr {$sinks / 2}]] (VSS) VSS]]
+    [string repeat "(IBIAS) TAIL (IBIAS) VSS " [expr {$sinks / 2}]] (VSS) VSS]
 set y [channel_under tail_0 0 {VSS TAIL IBIAS}]
 for {set r 0} {$r < $size(tail_rows)} {incr r} {
     if {$r > 0} { set y [channel_under tail_$r $y {VSS TAIL IBIAS}] }
@@ -825,9 +845,9 @@ for {set r 0} {$r < $size(pair_rows)} {incr r} {
     lassign [expr {$straight ? {OUTN GP} : {OUTP GN}}] left_drain left_gate
     lassign [expr {$straight ? {OUTP GN} : {OUTN GP}}] right_drain right_gate
     set tracks [expr {$straight ? {TAIL OUTN OUTP GP GN VSS} : {TAIL OUTP OUTN GN GP VSS}}]
-    set rows(pair) [list nfet_01v8 $size(pair_w) $size(pair_l) [concat TAIL (TAIL) TAIL \
+    row pair nfet_01v8 $size(pair_w) $size(pair_l) [concat TAIL (TAIL) TAIL \
         [string repeat "($left_gate) $left_drain ($left_gate) TAIL " $pairs] \
-        [string repeat "($right_gate) $right_drain ($right_gate) TAIL " $pairs] (TAIL) TAIL]]
+        [string repeat "($right_gate) $right_drain ($right_gate) TAIL " $pairs] (TAIL) TAIL]
     set y [channel_under pair_$r $y $tracks]
     mos_row pair $x0 $y VSS pair_$r
     set y [row_top pair $y]
@@ -837,7 +857,7 @@ for {set r 0} {$r < $size(pair_rows)} {incr r} {
 set y [channel_under switches $y {INP GP INN GN VDD CAL CAL_B VSS}]
 set x $x0
 foreach {name w l copies columns} $switches_in {
-    set rows($name) [list nfet_01v8 $w $l $columns]
+    row $name nfet_01v8 $w $l $columns
     for {set i 0} {$i < $copies} {incr i} {
         set x [expr {[mos_row $name $x $y VSS switches] + 2}]
     }
