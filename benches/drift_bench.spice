@@ -58,9 +58,23 @@ xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up u
 
 * Bias hint
 * Without it the ops at ff, 1.98 V and -20 C fell back to ngspice's transient
-* op, whose 10 us ramp leaves the bias capacitors charging. With the hint
-* alone, Newton, gmin and source stepping still failed at field points from
-* -30 to -20 C at ff. A gmin of 1e-11 S lets every one converge and moves the
-* output by 0.006%.
+* op, whose 10 us ramp leaves the bias capacitors charging. With the IBIAS
+* hint alone, Newton, gmin and source stepping still failed at field points
+* from -30 to -20 C at ff. A gmin of 1e-11 S lets every one converge and
+* moves the output by 0.006%.
+* The IBIAS hint alone also left mismatch sample 8 at fast without an
+* operating point at -40 C in the sign-off's HSPICE-compatible mode: gmin
+* stepping failed and source stepping stalled at 0.60 V of 1.98 V (review
+* R43). The generator has one state, so the hint now holds every node of the
+* bias core near its nominal solution at tt, 1.8 V and 27 C
+* (doc/notes/drift_nodeset.rst). The nodes on the PMOS side follow the
+* supply. One set serves every temperature: at -40 and 125 C an op that
+* misses by Newton then converges by gmin stepping from it. Only nodes that
+* the generator's revisions keep are named.
 .nodeset v(ibias)=0.55
+.nodeset v(xbias.va)=0.72 v(xbias.vb)=0.72 v(xbias.rct)=0.72
+.nodeset v(xbias.nb)=0.67 v(xbias.nbf)=0.67 v(xbias.su)=0.02
+.nodeset v(xbias.pg)={vdd-0.61} v(xbias.a1o)={vdd-0.61}
+.nodeset v(xbias.x1)={vdd-0.55} v(xbias.x1d)={vdd-0.55}
+.nodeset v(xbias.pc)={vdd-0.63} v(xbias.sum)={vdd-0.63}
 .option gmin=1e-11
