@@ -24,7 +24,7 @@ divides their sigma by 1e6. No instance is added or removed, so every
 instance draws the same numbers in the same order as in the full run.
 
 1. ``signoff sim signoff/bethall.toml drift --corner tt --samples 30 -j 3``
-   once, on a29dd00's parent 32c5908 (merged extraction of that commit).
+   once, at commit 32c5908 (its merged extraction).
 2. For each sample k and group, a copy of the run folder
    ``spec/drift/tt_sample_k`` with cells.spice edited as above (an instance
    ``Xn ... sky130_fd_pr__...`` outside the group gets mult=1e12, replacing
@@ -41,7 +41,7 @@ instance draws the same numbers in the same order as in the full run.
    signed errors at -40 and 125 C kept beside sens_error_pct.
 5. A group's share is the variance of its signed error at one temperature
    over the variance of the full run's signed error there. The worst of
-   |error| at -40 and 125 C folds the signs, so its sigma is printed but does
+   the absolute errors at -40 and 125 C (sens_error_pct) folds the signs, so its sigma is printed but does
    not add.
 
 Size trials use the same copies with the group's W and L (and the drain and
@@ -54,32 +54,33 @@ Groups
 Merged instance names are those of build/merged/bethall_bias.spice and
 bethall_preamp.spice at 32c5908.
 
-==============================  ====================================  =======  =====  ============  ============  ====  ====
-Group                           Devices (unit W/L um, count)          sigma    max    signed sigma  signed sigma  s18   s29
-                                                                      |err| %  %      -40 C (share) 125 C (share) %     %
-==============================  ====================================  =======  =====  ============  ============  ====  ====
-PTAT mirrors                    MP1 4, MP2 4, MPNB 2, MPK 2 (8/4 lvt)  0.454   2.03   0.72 (61 %)   0.80 (68 %)   1.27  2.03
-  of which MPK alone            MPK 2                                  0.235   1.11   0.48 (27 %)   0.48 (25 %)   0.35  0.64
-CTAT mirrors                    MPCA/MPCB 2, MPB 1 (8/4 lvt)           0.257   1.06   0.35 (14 %)   0.33 (12 %)   0.68  1.03
-NB sinks                        MNB 4, MNA 11, MKT 2 (2/8)             0.290   1.31   0.21 (5 %)    0.32 (11 %)   0.89  0.40
-Output mirror                   MPS 4, MPO 8 (16/8 lvt)                0.136   0.79   0.12 (2 %)    0.14 (2 %)    0.46  0.58
-Preamp tail mirror              MREF 12, MTAIL 96 (10/3)               0.095   0.64   0.08 (1 %)    0.10 (1 %)    0.39  0.57
-A1 pair                         MA1, MA2 (30/10 lvt)                   0.022   0.50   0.08 (1 %)    0.02 (0 %)    0.47  0.43
-A1 loads                        MA3, MA4 (8/4 lvt)                     0.055   0.61   0.08 (1 %)    0.06 (0 %)    0.47  0.53
-A2                              MC1..MC5                               0.040   0.54   0.03 (0 %)    0.04 (0 %)    0.49  0.50
-Knee pair and npn               MKA, MKB (4/4 lvt), QH                 0.034   0.49   0.09 (1 %)    0.03 (0 %)    0.49  0.41
-Everything else                 resistors, pnp array, NBF sinks, A1    0.239   1.01   0.22 (6 %)    0.30 (9 %)    0.69  0.47
+==============================  =====================================  =======  ====  =============  =============  ====  ====
+Group                           Devices (unit W/L um, count)           sigma    max   signed sigma   signed sigma   s18   s29
+                                                                       %        %     -40 C (share)  125 C (share)  %     %
+==============================  =====================================  =======  ====  =============  =============  ====  ====
+PTAT mirrors                    MP1 4, MP2 4, MPNB 2, MPK 2 (8/4 lvt)  0.454    2.03  0.72 (61 %)    0.80 (68 %)    1.27  2.03
+of which MPK alone              MPK 2                                  0.235    1.11  0.48 (27 %)    0.48 (25 %)    0.35  0.64
+CTAT mirrors                    MPCA/MPCB 2, MPB 1 (8/4 lvt)           0.257    1.06  0.35 (14 %)    0.33 (12 %)    0.68  1.03
+NB sinks                        MNB 4, MNA 11, MKT 2 (2/8)             0.290    1.31  0.21 (5 %)     0.32 (11 %)    0.89  0.40
+Output mirror                   MPS 4, MPO 8 (16/8 lvt)                0.136    0.79  0.12 (2 %)     0.14 (2 %)     0.46  0.58
+Preamp tail mirror              MREF 12, MTAIL 96 (10/3)               0.095    0.64  0.08 (1 %)     0.10 (1 %)     0.39  0.57
+A1 pair                         MA1, MA2 (30/10 lvt)                   0.022    0.50  0.08 (1 %)     0.02 (0 %)     0.47  0.43
+A1 loads                        MA3, MA4 (8/4 lvt)                     0.055    0.61  0.08 (1 %)     0.06 (0 %)     0.47  0.53
+A2                              MC1..MC5                               0.040    0.54  0.03 (0 %)     0.04 (0 %)     0.49  0.50
+Knee pair and npn               MKA, MKB (4/4 lvt), QH                 0.034    0.49  0.09 (1 %)     0.03 (0 %)     0.49  0.41
+Everything else                 resistors, pnp array, NBF sinks, A1    0.239    1.01  0.22 (6 %)     0.30 (9 %)     0.69  0.47
                                 output stage, preamp pair and R_L,
                                 switches, dummies, DAC
-  of which the resistors        every res_high_po of the generator     0.211   0.95   0.21 (5 %)    0.23 (6 %)    0.63  0.60
-  of which the pnp array        Q1, Q8 and the ring                    0.222   0.97   0.13 (2 %)    0.24 (6 %)    0.52  0.31
-Sum of the groups (no subrows)                                                        92 %          104 %
-Full run                                                               0.623   2.81   0.92          0.97          2.18  2.81
-==============================  ====================================  =======  =====  ============  ============  ====  ====
+of which the resistors          every res_high_po of the generator     0.211    0.95  0.21 (5 %)     0.23 (6 %)     0.63  0.60
+of which the pnp array          Q1, Q8 and the ring                    0.222    0.97  0.13 (2 %)     0.24 (6 %)     0.52  0.31
+Sum of the groups (no subrows)                                                        92 %           104 %
+Full run                                                               0.623    2.81  0.92           0.97           2.18  2.81
+==============================  =====================================  =======  ====  =============  =============  ====  ====
 
 The groups add up to 92 % of the variance at -40 C and 104 % at 125 C, so
-they cover the spread and interact little. With the nominal at +0.08 and
--0.45 %, "max" of a group is its worst |error| with that group alone, and
+they cover the spread and interact little. The sigma column is that of
+sens_error_pct over the 30 samples with the group alone. With the nominal at +0.08 and
+-0.45 %, "max" of a group is its worst abs(error) with that group alone, and
 0.45 % means the group does nothing.
 
 The PTAT mirror row is the leading term: alone it takes sample 29 to

@@ -37,7 +37,8 @@ NB, NBF                    0.67 V             0.69 / 0.67 / 0.65 V
 SU                         0.02 V             0.02 V
 PG, A1O                    VDD - 0.61 V       VDD - 0.70 / 0.61 / 0.48 V
 X1, X1D                    VDD - 0.55 V       VDD - 0.65 / 0.55 / 0.41 V
-PC, SUM                    VDD - 0.63 V       VDD - 0.75 / 0.63 / 0.44 V
+PC                         VDD - 0.63 V       VDD - 0.75 / 0.63 / 0.44 V
+SUM                        VDD - 0.63 V       VDD - 0.72 / 0.63 / 0.54 V
 IBIAS                      0.55 V             0.59 / 0.55 / 0.51 V
 =========================  =================  =============================
 
@@ -45,15 +46,18 @@ The nodes on the PMOS side are written against the supply (``{vdd-0.61}``),
 so the one set serves 1.62, 1.8 and 1.98 V. Only nodes that the generator
 keeps through its revisions are named (VA, VB, PG, PC, A1O, RCT, X1, X1D,
 NB, NBF, SUM, IBIAS, SU); cascodes and longer loads add nodes but keep
-these, and a node that disappears makes ngspice warn and ignore its
-nodeset, so a missing name does not stop the deck.
+these. A nodeset on a node that does not exist is ignored with a warning
+("Nodeset on non-existent node ... ignored", tried on a copy of the deck),
+so a renamed node does not stop the deck.
 
 One set must serve every temperature, because the nodeset is read once. At
-27 C Newton converges from it. At -40 and 125 C the nodes lie up to 0.17 V
-away, Newton misses, and true gmin stepping (at tt) or source stepping (at
-fast, -40 C) completes from the hinted start. A set taken at -40 C made
-Newton converge at once at -40 C in sample 8, so the fallbacks are the
-price of one set, not of the circuit.
+-40 and 125 C the nodes lie up to 0.17 V away from it. At tt, 14 to 27 of a
+sample's 28 ops converge by true gmin stepping from the hinted start and the
+rest by Newton; at fast, the nine -40 C ops of every sample converge by
+source stepping and the others by Newton or gmin stepping. A set taken at
+-40 C and fast made Newton converge at once at -40 C in sample 8, so the
+fallbacks are the price of one set for all temperatures, not of the
+circuit.
 
 Results
 -------
