@@ -98,7 +98,7 @@ drift-schematic: all
 # Crossing corners, outside CI: one bench at a time at every crossing corner,
 # logged under build/crossings, nominal only (BENCHES=drift settle ... narrows the set)
 CROSSINGS := $(shell awk -F' *= *' '/^name/ {gsub(/"/, "", $$2); n = $$2} /^vdd/ {v = $$2} /^temp/ {print n ":" v ":" $$2}' benches/crossings.toml)
-BENCHES   ?= startup stability drift noise
+BENCHES   ?= startup stability drift noise settle supply
 
 # Each crossing is already at a supply and temperature end, so the rows'
 # other ends (at = ...) are not run again there
