@@ -105,43 +105,43 @@ C {devices/lab_pin.sym} 1020 860 0 1 {name=l56 lab=VSS}
 T {shorts RF until the core runs} 1130 850 0 0 0.2 0.2 {}
 T {PTAT core} 1800 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 60 0 0 {name=MP1A L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 90 0 1 {name=l57 lab=VA}
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l57 lab=VAC}
 C {devices/lab_pin.sym} 1880 60 0 0 {name=l58 lab=PG}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1920 60 0 1 {name=l60 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 60 0 0 {name=MP1B L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2080 90 0 1 {name=l301 lab=VA}
+C {devices/lab_pin.sym} 2080 90 0 1 {name=l301 lab=VAC}
 C {devices/lab_pin.sym} 2040 60 0 0 {name=l302 lab=PG}
 C {devices/lab_pin.sym} 2080 30 0 1 {name=l303 lab=VDD}
 C {devices/lab_pin.sym} 2080 60 0 1 {name=l304 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 60 0 0 {name=MP1C L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2240 90 0 1 {name=l305 lab=VA}
+C {devices/lab_pin.sym} 2240 90 0 1 {name=l305 lab=VAC}
 C {devices/lab_pin.sym} 2200 60 0 0 {name=l306 lab=PG}
 C {devices/lab_pin.sym} 2240 30 0 1 {name=l307 lab=VDD}
 C {devices/lab_pin.sym} 2240 60 0 1 {name=l308 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 60 0 0 {name=MP1D L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2400 90 0 1 {name=l309 lab=VA}
+C {devices/lab_pin.sym} 2400 90 0 1 {name=l309 lab=VAC}
 C {devices/lab_pin.sym} 2360 60 0 0 {name=l310 lab=PG}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l311 lab=VDD}
 C {devices/lab_pin.sym} 2400 60 0 1 {name=l312 lab=VDD}
 T {PTAT mirror, 4 unit instances interleaved with MP2, 4.6 uA, lvt for 1.62 V at -40 C} 1880 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2A L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VB}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VBC}
 C {devices/lab_pin.sym} 1880 260 0 0 {name=l62 lab=PG}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1920 260 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 260 0 0 {name=MP2B L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2080 290 0 1 {name=l313 lab=VB}
+C {devices/lab_pin.sym} 2080 290 0 1 {name=l313 lab=VBC}
 C {devices/lab_pin.sym} 2040 260 0 0 {name=l314 lab=PG}
 C {devices/lab_pin.sym} 2080 230 0 1 {name=l315 lab=VDD}
 C {devices/lab_pin.sym} 2080 260 0 1 {name=l316 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 260 0 0 {name=MP2C L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2240 290 0 1 {name=l317 lab=VB}
+C {devices/lab_pin.sym} 2240 290 0 1 {name=l317 lab=VBC}
 C {devices/lab_pin.sym} 2200 260 0 0 {name=l318 lab=PG}
 C {devices/lab_pin.sym} 2240 230 0 1 {name=l319 lab=VDD}
 C {devices/lab_pin.sym} 2240 260 0 1 {name=l320 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MP2D L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2400 290 0 1 {name=l321 lab=VB}
+C {devices/lab_pin.sym} 2400 290 0 1 {name=l321 lab=VBC}
 C {devices/lab_pin.sym} 2360 260 0 0 {name=l322 lab=PG}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l324 lab=VDD}
@@ -162,12 +162,12 @@ C {devices/lab_pin.sym} 1880 860 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1920 890 0 1 {name=l73 lab=VSS}
 T {8 units in one instance, one mismatch draw, ring of the 3 x 3 array, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNBA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NB}
+C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NBC}
 C {devices/lab_pin.sym} 1880 1060 0 0 {name=l75 lab=PG}
 C {devices/lab_pin.sym} 1920 1030 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1920 1060 0 1 {name=l77 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1060 0 0 {name=MPNBB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1090 0 1 {name=l325 lab=NB}
+C {devices/lab_pin.sym} 2080 1090 0 1 {name=l325 lab=NBC}
 C {devices/lab_pin.sym} 2040 1060 0 0 {name=l326 lab=PG}
 C {devices/lab_pin.sym} 2080 1030 0 1 {name=l327 lab=VDD}
 C {devices/lab_pin.sym} 2080 1060 0 1 {name=l328 lab=VDD}
@@ -191,30 +191,30 @@ C {devices/lab_pin.sym} 2780 260 0 0 {name=l87 lab=VA}
 C {devices/lab_pin.sym} 2820 290 0 1 {name=l88 lab=TA1}
 C {devices/lab_pin.sym} 2820 260 0 1 {name=l89 lab=VSS}
 T {W L 300 um2, own instance, ABBA with MA1} 2930 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 460 0 0 {name=MA3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 460 0 0 {name=MA3 L=12 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 490 0 1 {name=l90 lab=X1D}
 C {devices/lab_pin.sym} 2780 460 0 0 {name=l91 lab=X1D}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 2820 460 0 1 {name=l93 lab=VDD}
-T {load unit, own instance} 2930 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=12 for offset (area), W/L=1.33, V_SD 0.3 V at fs 125 C, own instance} 2930 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=12 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 690 0 1 {name=l94 lab=X1}
 C {devices/lab_pin.sym} 2780 660 0 0 {name=l95 lab=X1D}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l96 lab=VDD}
 C {devices/lab_pin.sym} 2820 660 0 1 {name=l97 lab=VDD}
-T {load unit, own instance} 2930 650 0 0 0.2 0.2 {}
+T {L=12, matches MA3, own instance} 2930 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 860 0 0 {name=MA5 L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l98 lab=TA1}
 C {devices/lab_pin.sym} 2780 860 0 0 {name=l99 lab=NBF}
 C {devices/lab_pin.sym} 2820 890 0 1 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 2820 860 0 1 {name=l101 lab=VSS}
 T {2 units in one instance, 1.1 uA tail} 2930 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1060 0 0 {name=MA6 L=4 W=8 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1060 0 0 {name=MA6 L=6 W=8 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1090 0 1 {name=l102 lab=A1O}
 C {devices/lab_pin.sym} 2780 1060 0 0 {name=l103 lab=X1}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 2820 1060 0 1 {name=l105 lab=VDD}
-T {6 units in one instance, load density, no systematic offset} 2930 1050 0 0 0.2 0.2 {}
+T {6 units in one instance, W/L as the loads, no systematic offset, L=6 keeps X1 light} 2930 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1260 0 0 {name=MA7 L=8 W=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=A1O}
 C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
@@ -231,39 +231,39 @@ C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
 T {4 pF bias filter, 4 units under the 30 um MIM limit} 2930 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1O}
+C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1Z}
 C {devices/lab_pin.sym} 2800 1890 0 0 {name=l116 lab=X1}
-T {3.2 pF Miller, 2 units under the 30 um MIM limit} 2930 1850 0 0 0.2 0.2 {}
+T {3.2 pF Miller through RZA, 2 units under the 30 um MIM limit} 2930 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 2060 0 0 {name=RLOOPA W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2780 2060 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 2800 2030 0 0 {name=l117 lab=A1O}
 C {devices/lab_pin.sym} 2800 2090 0 0 {name=l118 lab=PG}
 T {2.4 kOhm loop break of A1, pole near 20 MHz} 2930 2050 0 0 0.2 0.2 {}
 T {CTAT branch} 3600 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 60 0 0 {name=MC1 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 60 0 0 {name=MC1 L=4 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l119 lab=PCD}
 C {devices/lab_pin.sym} 3680 60 0 0 {name=l120 lab=RCTG}
 C {devices/lab_pin.sym} 3720 90 0 1 {name=l121 lab=TA2}
 C {devices/lab_pin.sym} 3720 60 0 1 {name=l122 lab=VSS}
-T {A2 input, own instance, lvt for Vbe at 125 C} 3830 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 260 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {A2 input, own instance, lvt, W=16 lifts TA2 so MC5 saturates at 125 C} 3830 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 260 0 0 {name=MC2 L=4 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 230 0 1 {name=l123 lab=PC}
 C {devices/lab_pin.sym} 3680 260 0 0 {name=l124 lab=VA}
 C {devices/lab_pin.sym} 3720 290 0 1 {name=l125 lab=TA2}
 C {devices/lab_pin.sym} 3720 260 0 1 {name=l126 lab=VSS}
-T {A2 input, own instance} 3830 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 460 0 0 {name=MC3 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {A2 input, own instance, W=16 as MC1} 3830 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 460 0 0 {name=MC3 L=12 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 490 0 1 {name=l127 lab=PCD}
 C {devices/lab_pin.sym} 3680 460 0 0 {name=l128 lab=PCD}
 C {devices/lab_pin.sym} 3720 430 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 3720 460 0 1 {name=l130 lab=VDD}
-T {load unit, own instance} 3830 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 660 0 0 {name=MC4 L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L=12, W/L as MPCA so MC3 and MC4 share V_SD, own instance} 3830 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 660 0 0 {name=MC4 L=12 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 690 0 1 {name=l131 lab=PC}
 C {devices/lab_pin.sym} 3680 660 0 0 {name=l132 lab=PCD}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 3720 660 0 1 {name=l134 lab=VDD}
-T {load unit, own instance} 3830 650 0 0 0.2 0.2 {}
+T {L=12, matches MC3, own instance} 3830 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 860 0 0 {name=MC5 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 830 0 1 {name=l135 lab=TA2}
 C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
@@ -277,15 +277,15 @@ C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=RCTG}
 T {1.0 kOhm loop break in series with MC1's gate, which every path of the loop passes} 3830 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PC}
-C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=RCT}
-T {0.8 pF Miller, 57 deg of margin at the fast corner} 3830 1250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=CCZ}
+T {0.8 pF Miller through RZC} 3830 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCT}
+C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCC}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
 C {devices/lab_pin.sym} 3720 1430 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 3720 1460 0 1 {name=l146 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1460 0 0 {name=MPCB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3880 1490 0 1 {name=l329 lab=RCT}
+C {devices/lab_pin.sym} 3880 1490 0 1 {name=l329 lab=RCC}
 C {devices/lab_pin.sym} 3840 1460 0 0 {name=l330 lab=PC}
 C {devices/lab_pin.sym} 3880 1430 0 1 {name=l331 lab=VDD}
 C {devices/lab_pin.sym} 3880 1460 0 1 {name=l332 lab=VDD}
@@ -297,21 +297,21 @@ C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
 T {246 kOhm, trims b, one instance drawn as series segments} 3830 1650 0 0 0.2 0.2 {}
 T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPKA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKT}
+C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKC}
 C {devices/lab_pin.sym} 4580 60 0 0 {name=l151 lab=PG}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 4620 60 0 1 {name=l153 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 60 0 0 {name=MPKB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4780 90 0 1 {name=l333 lab=VKT}
+C {devices/lab_pin.sym} 4780 90 0 1 {name=l333 lab=VKC}
 C {devices/lab_pin.sym} 4740 60 0 0 {name=l334 lab=PG}
 C {devices/lab_pin.sym} 4780 30 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 4780 60 0 1 {name=l336 lab=VDD}
-T {knee mirror, 2 unit instances in the mirror row, 2.3 uA PTAT string} 4580 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=376.75 model=res_high_po spiceprefix=X mult=1}
+T {cold knee mirror, 2 unit instances in the mirror row, 2.3 uA into RK1 through MHK} 4580 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=844.46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
-C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VKM}
+C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
-T {178 kOhm, trims the cold knee, one instance drawn as series segments} 4730 250 0 0 0.2 0.2 {}
+T {399 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=467.71 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
@@ -335,11 +335,11 @@ C {devices/lab_pin.sym} 4620 1090 0 1 {name=l169 lab=KA}
 C {devices/lab_pin.sym} 4620 1060 0 1 {name=l170 lab=VSS}
 T {matched pair, own instance, PTAT side} 4730 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1260 0 0 {name=MKB L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 4620 1230 0 1 {name=l171 lab=SUM}
+C {devices/lab_pin.sym} 4620 1230 0 1 {name=l171 lab=NAC}
 C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
 C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
 C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
-T {matched pair, own instance, Vbe side, cold current} 4730 1250 0 0 0.2 0.2 {}
+T {matched pair, own instance, Vbe side, cold current into NAC} 4730 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=270.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
@@ -353,26 +353,145 @@ C {devices/lab_pin.sym} 4620 1660 0 1 {name=l181 lab=VSS}
 T {2 units in one instance, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
 T {Sum and output} 5400 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SUM}
+C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SBC}
 C {devices/lab_pin.sym} 5480 60 0 0 {name=l183 lab=PC}
 C {devices/lab_pin.sym} 5520 30 0 1 {name=l184 lab=VDD}
 C {devices/lab_pin.sym} 5520 60 0 1 {name=l185 lab=VDD}
-T {CTAT mirror, 1 unit, own instance in the mirror row, b I_C into SUM} 5630 50 0 0 0.2 0.2 {}
+T {CTAT mirror, 1 unit, own instance in the mirror row, b I_C into SUM through MHB} 5630 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 260 0 0 {name=MNA L=8 W=2 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5520 230 0 1 {name=l186 lab=SUM}
+C {devices/lab_pin.sym} 5520 230 0 1 {name=l186 lab=NAC}
 C {devices/lab_pin.sym} 5480 260 0 0 {name=l187 lab=NB}
 C {devices/lab_pin.sym} 5520 290 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 5520 260 0 1 {name=l189 lab=VSS}
-T {11 units in one instance, one mismatch draw, a I_P out of SUM} 5630 250 0 0 0.2 0.2 {}
+T {11 units in one instance, one mismatch draw, a I_P out of NAC, drain held by MNAC} 5630 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 460 0 0 {name=MPS L=8 W=16 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5520 490 0 1 {name=l190 lab=SUM}
+C {devices/lab_pin.sym} 5520 490 0 1 {name=l190 lab=XS}
 C {devices/lab_pin.sym} 5480 460 0 0 {name=l191 lab=SUM}
 C {devices/lab_pin.sym} 5520 430 0 1 {name=l192 lab=VDD}
 C {devices/lab_pin.sym} 5520 460 0 1 {name=l193 lab=VDD}
-T {4 units in one instance, L=8 for supply rejection, 5 uA} 5630 450 0 0 0.2 0.2 {}
+T {4 units in one instance, diode through MHS, 5 uA} 5630 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 660 0 0 {name=MPO L=8 W=16 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 5520 690 0 1 {name=l194 lab=IBIAS}
+C {devices/lab_pin.sym} 5520 690 0 1 {name=l194 lab=XO}
 C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
 C {devices/lab_pin.sym} 5520 660 0 1 {name=l197 lab=VDD}
-T {8 units in one instance, twice MPS, 10 uA at 27 C} 5630 650 0 0 0.2 0.2 {}
+T {8 units in one instance, twice MPS, 10 uA at 27 C, through MHO} 5630 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2260 0 0 {name=RZA W=0.69 L=150 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 2230 0 0 {name=l401 lab=A1O}
+C {devices/lab_pin.sym} 2800 2290 0 0 {name=l402 lab=A1Z}
+C {devices/lab_pin.sym} 2780 2260 0 0 {name=l403 lab=VSS}
+T {70 kOhm in series with CA, zero above UGF for the long loads, drawn as series segments} 2930 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 1860 0 0 {name=RZC W=0.69 L=215 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3700 1830 0 0 {name=l404 lab=RCT}
+C {devices/lab_pin.sym} 3700 1890 0 0 {name=l405 lab=CCZ}
+C {devices/lab_pin.sym} 3680 1860 0 0 {name=l406 lab=VSS}
+T {100 kOhm in series with CC, zero for the long A2 loads, drawn as series segments} 3830 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MSKC L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l407 lab=PCAS}
+C {devices/lab_pin.sym} 980 1060 0 0 {name=l408 lab=SU}
+C {devices/lab_pin.sym} 1020 1090 0 1 {name=l409 lab=VSS}
+C {devices/lab_pin.sym} 1020 1060 0 1 {name=l410 lab=VSS}
+T {as MSK, pulls PCAS low while SU is high, so the cascodes conduct at start-up} 1130 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1860 0 0 {name=MPHA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 1890 0 1 {name=l411 lab=VHC}
+C {devices/lab_pin.sym} 4580 1860 0 0 {name=l412 lab=PG}
+C {devices/lab_pin.sym} 4620 1830 0 1 {name=l413 lab=VDD}
+C {devices/lab_pin.sym} 4620 1860 0 1 {name=l414 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 1860 0 0 {name=MPHB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4780 1890 0 1 {name=l415 lab=VHC}
+C {devices/lab_pin.sym} 4740 1860 0 0 {name=l416 lab=PG}
+C {devices/lab_pin.sym} 4780 1830 0 1 {name=l417 lab=VDD}
+C {devices/lab_pin.sym} 4780 1860 0 1 {name=l418 lab=VDD}
+T {hot knee mirror, 2 unit instances in the mirror row, 2.3 uA into RK2 through MHH, apart from the cold string so VKT may clip hot} 4580 1930 0 0 0.2 0.2 {}
+T {Cascodes} 6300 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 60 0 0 {name=MH1 L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 90 0 1 {name=l419 lab=VA}
+C {devices/lab_pin.sym} 6380 60 0 0 {name=l420 lab=PCAS}
+C {devices/lab_pin.sym} 6420 30 0 1 {name=l421 lab=VAC}
+C {devices/lab_pin.sym} 6420 60 0 1 {name=l422 lab=VDD}
+T {cascode of MP1, W=32 L=2, holds every PTAT mirror at one V_SD} 6530 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 260 0 0 {name=MH2 L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 290 0 1 {name=l423 lab=VB}
+C {devices/lab_pin.sym} 6380 260 0 0 {name=l424 lab=PCAS}
+C {devices/lab_pin.sym} 6420 230 0 1 {name=l425 lab=VBC}
+C {devices/lab_pin.sym} 6420 260 0 1 {name=l426 lab=VDD}
+T {cascode of MP2, as MH1} 6530 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 460 0 0 {name=MHNB L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 490 0 1 {name=l427 lab=NB}
+C {devices/lab_pin.sym} 6380 460 0 0 {name=l428 lab=PCAS}
+C {devices/lab_pin.sym} 6420 430 0 1 {name=l429 lab=NBC}
+C {devices/lab_pin.sym} 6420 460 0 1 {name=l430 lab=VDD}
+T {cascode of MPNB, half MH1 for half the current} 6530 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 660 0 0 {name=MHK L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 690 0 1 {name=l431 lab=VKT}
+C {devices/lab_pin.sym} 6380 660 0 0 {name=l432 lab=PCAS}
+C {devices/lab_pin.sym} 6420 630 0 1 {name=l433 lab=VKC}
+C {devices/lab_pin.sym} 6420 660 0 1 {name=l434 lab=VDD}
+T {cascode of MPK, may leave saturation hot, where the cold current is off} 6530 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 860 0 0 {name=MHH L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 890 0 1 {name=l435 lab=VKM}
+C {devices/lab_pin.sym} 6380 860 0 0 {name=l436 lab=PCAS}
+C {devices/lab_pin.sym} 6420 830 0 1 {name=l437 lab=VHC}
+C {devices/lab_pin.sym} 6420 860 0 1 {name=l438 lab=VDD}
+T {cascode of MPH, VKM stays under 0.7 V} 6530 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 1060 0 0 {name=MHC L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1090 0 1 {name=l439 lab=RCT}
+C {devices/lab_pin.sym} 6380 1060 0 0 {name=l440 lab=PCAS}
+C {devices/lab_pin.sym} 6420 1030 0 1 {name=l441 lab=RCC}
+C {devices/lab_pin.sym} 6420 1060 0 1 {name=l442 lab=VDD}
+T {cascode of MPCA and MPCB} 6530 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 1260 0 0 {name=MHB L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1290 0 1 {name=l443 lab=SUM}
+C {devices/lab_pin.sym} 6380 1260 0 0 {name=l444 lab=PCAS}
+C {devices/lab_pin.sym} 6420 1230 0 1 {name=l445 lab=SBC}
+C {devices/lab_pin.sym} 6420 1260 0 1 {name=l446 lab=VDD}
+T {cascode of MPB, gives it MPCA drain voltage} 6530 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 1460 0 0 {name=MHS L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1490 0 1 {name=l447 lab=SUM}
+C {devices/lab_pin.sym} 6380 1460 0 0 {name=l448 lab=PCAS}
+C {devices/lab_pin.sym} 6420 1430 0 1 {name=l449 lab=XS}
+C {devices/lab_pin.sym} 6420 1460 0 1 {name=l450 lab=VDD}
+T {cascode of MPS, diode taken at its drain (low-voltage cascode)} 6530 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 1660 0 0 {name=MHO L=2 W=64 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1690 0 1 {name=l451 lab=IBIAS}
+C {devices/lab_pin.sym} 6380 1660 0 0 {name=l452 lab=PCAS}
+C {devices/lab_pin.sym} 6420 1630 0 1 {name=l453 lab=XO}
+C {devices/lab_pin.sym} 6420 1660 0 1 {name=l454 lab=VDD}
+T {cascode of MPO, twice MHS, IBIAS no longer follows VDD} 6530 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 1860 0 0 {name=MHNC L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 1890 0 1 {name=l455 lab=NCAS}
+C {devices/lab_pin.sym} 6380 1860 0 0 {name=l456 lab=PCAS}
+C {devices/lab_pin.sym} 6420 1830 0 1 {name=l457 lab=NCC}
+C {devices/lab_pin.sym} 6420 1860 0 1 {name=l458 lab=VDD}
+T {cascode of MPNC} 6530 1850 0 0 0.2 0.2 {}
+T {Cascode bias} 7200 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7300 60 0 0 {name=MHD L=4 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 7320 90 0 1 {name=l459 lab=PCAS}
+C {devices/lab_pin.sym} 7280 60 0 0 {name=l460 lab=PCAS}
+C {devices/lab_pin.sym} 7320 30 0 1 {name=l461 lab=VDD}
+C {devices/lab_pin.sym} 7320 60 0 1 {name=l462 lab=VDD}
+T {PCAS diode, W/L 0.18 sets the mirrors V_SD 0.12 V cold, 0.25 V hot} 7430 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7300 260 0 0 {name=MNHD L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7320 230 0 1 {name=l463 lab=PCAS}
+C {devices/lab_pin.sym} 7280 260 0 0 {name=l464 lab=NB}
+C {devices/lab_pin.sym} 7320 290 0 1 {name=l465 lab=VSS}
+C {devices/lab_pin.sym} 7320 260 0 1 {name=l466 lab=VSS}
+T {2 units in one instance, 1.1 uA PTAT into MHD} 7430 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7300 460 0 0 {name=MPNC L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 7320 490 0 1 {name=l467 lab=NCC}
+C {devices/lab_pin.sym} 7280 460 0 0 {name=l468 lab=PG}
+C {devices/lab_pin.sym} 7320 430 0 1 {name=l469 lab=VDD}
+C {devices/lab_pin.sym} 7320 460 0 1 {name=l470 lab=VDD}
+T {PTAT unit, 1.15 uA into MNCD, own instance} 7430 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7300 660 0 0 {name=MNCD L=12 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7320 630 0 1 {name=l471 lab=NCAS}
+C {devices/lab_pin.sym} 7280 660 0 0 {name=l472 lab=NCAS}
+C {devices/lab_pin.sym} 7320 690 0 1 {name=l473 lab=VSS}
+C {devices/lab_pin.sym} 7320 660 0 1 {name=l474 lab=VSS}
+T {NCAS diode, L=12 W=0.5 puts NAC near 0.4 V cold, 0.65 V hot} 7430 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7300 860 0 0 {name=MNAC L=2 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 7320 830 0 1 {name=l475 lab=SUM}
+C {devices/lab_pin.sym} 7280 860 0 0 {name=l476 lab=NCAS}
+C {devices/lab_pin.sym} 7320 890 0 1 {name=l477 lab=NAC}
+C {devices/lab_pin.sym} 7320 860 0 1 {name=l478 lab=VSS}
+T {folded cascode: holds NAC, so MNA and MKB no longer follow VDD} 7430 850 0 0 0.2 0.2 {}
