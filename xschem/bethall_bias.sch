@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 980 60 0 0 {name=l38 lab=ENB}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l40 lab=VDD}
 T {L=20, the longest bin, pulls SU up with 0.3 to 1 uA} 1130 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MSN L=16 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l41 lab=SU}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l42 lab=NBF}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l43 lab=VSS}
@@ -104,53 +104,53 @@ C {devices/lab_pin.sym} 1020 890 0 1 {name=l55 lab=NB}
 C {devices/lab_pin.sym} 1020 860 0 1 {name=l56 lab=VSS}
 T {shorts RF until the core runs} 1130 850 0 0 0.2 0.2 {}
 T {PTAT core} 1800 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 60 0 0 {name=MP1A L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 60 0 0 {name=MP1A L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 90 0 1 {name=l57 lab=VAC}
 C {devices/lab_pin.sym} 1880 60 0 0 {name=l58 lab=PG}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1920 60 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 60 0 0 {name=MP1B L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 60 0 0 {name=MP1B L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 90 0 1 {name=l301 lab=VAC}
 C {devices/lab_pin.sym} 2040 60 0 0 {name=l302 lab=PG}
 C {devices/lab_pin.sym} 2080 30 0 1 {name=l303 lab=VDD}
 C {devices/lab_pin.sym} 2080 60 0 1 {name=l304 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 60 0 0 {name=MP1C L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 60 0 0 {name=MP1C L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2240 90 0 1 {name=l305 lab=VAC}
 C {devices/lab_pin.sym} 2200 60 0 0 {name=l306 lab=PG}
 C {devices/lab_pin.sym} 2240 30 0 1 {name=l307 lab=VDD}
 C {devices/lab_pin.sym} 2240 60 0 1 {name=l308 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 60 0 0 {name=MP1D L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 60 0 0 {name=MP1D L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2400 90 0 1 {name=l309 lab=VAC}
 C {devices/lab_pin.sym} 2360 60 0 0 {name=l310 lab=PG}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l311 lab=VDD}
 C {devices/lab_pin.sym} 2400 60 0 1 {name=l312 lab=VDD}
 T {PTAT mirror, 4 unit instances interleaved with MP2, 4.6 uA, lvt for 1.62 V at -40 C} 1880 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2A L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2A L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VBC}
 C {devices/lab_pin.sym} 1880 260 0 0 {name=l62 lab=PG}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1920 260 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 260 0 0 {name=MP2B L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 260 0 0 {name=MP2B L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 290 0 1 {name=l313 lab=VBC}
 C {devices/lab_pin.sym} 2040 260 0 0 {name=l314 lab=PG}
 C {devices/lab_pin.sym} 2080 230 0 1 {name=l315 lab=VDD}
 C {devices/lab_pin.sym} 2080 260 0 1 {name=l316 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 260 0 0 {name=MP2C L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 260 0 0 {name=MP2C L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2240 290 0 1 {name=l317 lab=VBC}
 C {devices/lab_pin.sym} 2200 260 0 0 {name=l318 lab=PG}
 C {devices/lab_pin.sym} 2240 230 0 1 {name=l319 lab=VDD}
 C {devices/lab_pin.sym} 2240 260 0 1 {name=l320 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MP2D L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 260 0 0 {name=MP2D L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2400 290 0 1 {name=l321 lab=VBC}
 C {devices/lab_pin.sym} 2360 260 0 0 {name=l322 lab=PG}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l324 lab=VDD}
 T {PTAT mirror, 4 unit instances interleaved with MP1, 4.6 uA} 1880 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=24.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=23.78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
 C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
-T {12.0 kOhm, I_P = 4.6 uA at 27 C, one instance} 2030 450 0 0 0.2 0.2 {}
+T {11.7 kOhm, I_P = 4.7 uA and IBIAS 10 uA at 27 C, one instance} 2030 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1900 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l68 lab=VA}
 C {devices/lab_pin.sym} 1880 660 0 0 {name=l69 lab=VSS}
@@ -161,18 +161,18 @@ C {devices/lab_pin.sym} 1920 830 0 1 {name=l71 lab=VBQ}
 C {devices/lab_pin.sym} 1880 860 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1920 890 0 1 {name=l73 lab=VSS}
 T {8 units in one instance, one mismatch draw, ring of the 3 x 3 array, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNBA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNBA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NBC}
 C {devices/lab_pin.sym} 1880 1060 0 0 {name=l75 lab=PG}
 C {devices/lab_pin.sym} 1920 1030 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1920 1060 0 1 {name=l77 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1060 0 0 {name=MPNBB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1060 0 0 {name=MPNBB L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1090 0 1 {name=l325 lab=NBC}
 C {devices/lab_pin.sym} 2040 1060 0 0 {name=l326 lab=PG}
 C {devices/lab_pin.sym} 2080 1030 0 1 {name=l327 lab=VDD}
 C {devices/lab_pin.sym} 2080 1060 0 1 {name=l328 lab=VDD}
 T {PTAT mirror, 2 unit instances in the mirror row, 2.3 uA into NB} 1880 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1260 0 0 {name=MNB L=8 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1260 0 0 {name=MNB L=16 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 1880 1260 0 0 {name=l79 lab=NB}
 C {devices/lab_pin.sym} 1920 1290 0 1 {name=l80 lab=VSS}
@@ -191,19 +191,19 @@ C {devices/lab_pin.sym} 2780 260 0 0 {name=l87 lab=VA}
 C {devices/lab_pin.sym} 2820 290 0 1 {name=l88 lab=TA1}
 C {devices/lab_pin.sym} 2820 260 0 1 {name=l89 lab=VSS}
 T {W L 300 um2, own instance, ABBA with MA1} 2930 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 460 0 0 {name=MA3 L=12 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 460 0 0 {name=MA3 L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 490 0 1 {name=l90 lab=X1D}
 C {devices/lab_pin.sym} 2780 460 0 0 {name=l91 lab=X1D}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 2820 460 0 1 {name=l93 lab=VDD}
 T {L=12 for offset (area), W/L=1.33, V_SD 0.3 V at fs 125 C, own instance} 2930 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=12 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 690 0 1 {name=l94 lab=X1}
 C {devices/lab_pin.sym} 2780 660 0 0 {name=l95 lab=X1D}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l96 lab=VDD}
 C {devices/lab_pin.sym} 2820 660 0 1 {name=l97 lab=VDD}
 T {L=12, matches MA3, own instance} 2930 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 860 0 0 {name=MA5 L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 860 0 0 {name=MA5 L=16 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l98 lab=TA1}
 C {devices/lab_pin.sym} 2780 860 0 0 {name=l99 lab=NBF}
 C {devices/lab_pin.sym} 2820 890 0 1 {name=l100 lab=VSS}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 2780 1060 0 0 {name=l103 lab=X1}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=l104 lab=VDD}
 C {devices/lab_pin.sym} 2820 1060 0 1 {name=l105 lab=VDD}
 T {6 units in one instance, W/L as the loads, no systematic offset, L=6 keeps X1 light} 2930 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1260 0 0 {name=MA7 L=8 W=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1260 0 0 {name=MA7 L=16 W=4 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=A1O}
 C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
 C {devices/lab_pin.sym} 2820 1290 0 1 {name=l108 lab=VSS}
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 3680 660 0 0 {name=l132 lab=PCD}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 3720 660 0 1 {name=l134 lab=VDD}
 T {L=12, matches MC3, own instance} 3830 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 860 0 0 {name=MC5 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 860 0 0 {name=MC5 L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 830 0 1 {name=l135 lab=TA2}
 C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
 C {devices/lab_pin.sym} 3720 890 0 1 {name=l137 lab=VSS}
@@ -279,55 +279,55 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PC}
 C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=CCZ}
 T {0.8 pF Miller through RZC} 3830 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCC}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
 C {devices/lab_pin.sym} 3720 1430 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 3720 1460 0 1 {name=l146 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1460 0 0 {name=MPCB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 1460 0 0 {name=MPCB L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3880 1490 0 1 {name=l329 lab=RCC}
 C {devices/lab_pin.sym} 3840 1460 0 0 {name=l330 lab=PC}
 C {devices/lab_pin.sym} 3880 1430 0 1 {name=l331 lab=VDD}
 C {devices/lab_pin.sym} 3880 1460 0 1 {name=l332 lab=VDD}
 T {CTAT mirror, 2 unit instances in the mirror row, I_C = 2.9 uA} 3680 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=520.21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=541.45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
-T {246 kOhm, trims b, one instance drawn as series segments} 3830 1650 0 0 0.2 0.2 {}
+T {256 kOhm, trims b, one instance drawn as series segments} 3830 1650 0 0 0.2 0.2 {}
 T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPKA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPKA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKC}
 C {devices/lab_pin.sym} 4580 60 0 0 {name=l151 lab=PG}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 4620 60 0 1 {name=l153 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 60 0 0 {name=MPKB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 60 0 0 {name=MPKB L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4780 90 0 1 {name=l333 lab=VKC}
 C {devices/lab_pin.sym} 4740 60 0 0 {name=l334 lab=PG}
 C {devices/lab_pin.sym} 4780 30 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 4780 60 0 1 {name=l336 lab=VDD}
 T {cold knee mirror, 2 unit instances in the mirror row, 2.3 uA into RK1 through MHK} 4580 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=844.46 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=816.87 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
-T {399 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=467.71 model=res_high_po spiceprefix=X mult=1}
+T {386 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=445.09 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
-T {221 kOhm, trims the hot knee, one instance drawn as series segments} 4730 450 0 0 0.2 0.2 {}
+T {210 kOhm, hot knee string alone (VKM to VSS), trims the hot knee, series segments} 4730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/npn_05v5.sym} 4600 660 0 0 {name=QH model=npn_05v5_W1p00L1p00 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 630 0 1 {name=l160 lab=SUM}
 C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
 C {devices/lab_pin.sym} 4620 690 0 1 {name=l162 lab=EH}
 C {devices/lab_pin.sym} 4620 660 0 1 {name=l163 lab=VSS}
 T {hot current, on near 80 C} 4730 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=166.18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=159.69 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
 C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
-T {79 kOhm, 108 mV at 125 C, one instance drawn as series segments} 4730 850 0 0 0.2 0.2 {}
+T {76 kOhm, 102 mV at 125 C, one instance drawn as series segments} 4730 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1060 0 0 {name=MKA L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1030 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 4580 1060 0 0 {name=l168 lab=VKT}
@@ -340,37 +340,37 @@ C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
 C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
 C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
 T {matched pair, own instance, Vbe side, cold current into NAC} 4730 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=270.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=253.29 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
 C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
-T {128 kOhm, 74 mV at -40 C, one instance drawn as series segments} 4730 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1660 0 0 {name=MKT L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {120 kOhm, 75 mV at -40 C, one instance drawn as series segments} 4730 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1660 0 0 {name=MKT L=16 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1630 0 1 {name=l178 lab=KA}
 C {devices/lab_pin.sym} 4580 1660 0 0 {name=l179 lab=NB}
 C {devices/lab_pin.sym} 4620 1690 0 1 {name=l180 lab=VSS}
 C {devices/lab_pin.sym} 4620 1660 0 1 {name=l181 lab=VSS}
 T {2 units in one instance, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
 T {Sum and output} 5400 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SBC}
 C {devices/lab_pin.sym} 5480 60 0 0 {name=l183 lab=PC}
 C {devices/lab_pin.sym} 5520 30 0 1 {name=l184 lab=VDD}
 C {devices/lab_pin.sym} 5520 60 0 1 {name=l185 lab=VDD}
 T {CTAT mirror, 1 unit, own instance in the mirror row, b I_C into SUM through MHB} 5630 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5500 260 0 0 {name=MNA L=8 W=2 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 260 0 0 {name=MNA L=16 W=4 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5520 230 0 1 {name=l186 lab=NAC}
 C {devices/lab_pin.sym} 5480 260 0 0 {name=l187 lab=NB}
 C {devices/lab_pin.sym} 5520 290 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 5520 260 0 1 {name=l189 lab=VSS}
 T {11 units in one instance, one mismatch draw, a I_P out of NAC, drain held by MNAC} 5630 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 460 0 0 {name=MPS L=8 W=16 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 460 0 0 {name=MPS L=12 W=24 nf=2 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 490 0 1 {name=l190 lab=XS}
 C {devices/lab_pin.sym} 5480 460 0 0 {name=l191 lab=SUM}
 C {devices/lab_pin.sym} 5520 430 0 1 {name=l192 lab=VDD}
 C {devices/lab_pin.sym} 5520 460 0 1 {name=l193 lab=VDD}
 T {4 units in one instance, diode through MHS, 5 uA} 5630 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 660 0 0 {name=MPO L=8 W=16 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 660 0 0 {name=MPO L=12 W=24 nf=2 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 690 0 1 {name=l194 lab=XO}
 C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
@@ -392,12 +392,12 @@ C {devices/lab_pin.sym} 980 1060 0 0 {name=l408 lab=SU}
 C {devices/lab_pin.sym} 1020 1090 0 1 {name=l409 lab=VSS}
 C {devices/lab_pin.sym} 1020 1060 0 1 {name=l410 lab=VSS}
 T {as MSK, pulls PCAS low while SU is high, so the cascodes conduct at start-up} 1130 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1860 0 0 {name=MPHA L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1860 0 0 {name=MPHA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1890 0 1 {name=l411 lab=VHC}
 C {devices/lab_pin.sym} 4580 1860 0 0 {name=l412 lab=PG}
 C {devices/lab_pin.sym} 4620 1830 0 1 {name=l413 lab=VDD}
 C {devices/lab_pin.sym} 4620 1860 0 1 {name=l414 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 1860 0 0 {name=MPHB L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 1860 0 0 {name=MPHB L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4780 1890 0 1 {name=l415 lab=VHC}
 C {devices/lab_pin.sym} 4740 1860 0 0 {name=l416 lab=PG}
 C {devices/lab_pin.sym} 4780 1830 0 1 {name=l417 lab=VDD}
@@ -471,13 +471,13 @@ C {devices/lab_pin.sym} 7280 60 0 0 {name=l460 lab=PCAS}
 C {devices/lab_pin.sym} 7320 30 0 1 {name=l461 lab=VDD}
 C {devices/lab_pin.sym} 7320 60 0 1 {name=l462 lab=VDD}
 T {PCAS diode, W/L 0.18 sets the mirrors V_SD 0.12 V cold, 0.25 V hot} 7430 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7300 260 0 0 {name=MNHD L=8 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7300 260 0 0 {name=MNHD L=16 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7320 230 0 1 {name=l463 lab=PCAS}
 C {devices/lab_pin.sym} 7280 260 0 0 {name=l464 lab=NB}
 C {devices/lab_pin.sym} 7320 290 0 1 {name=l465 lab=VSS}
 C {devices/lab_pin.sym} 7320 260 0 1 {name=l466 lab=VSS}
 T {2 units in one instance, 1.1 uA PTAT into MHD} 7430 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7300 460 0 0 {name=MPNC L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7300 460 0 0 {name=MPNC L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 7320 490 0 1 {name=l467 lab=NCC}
 C {devices/lab_pin.sym} 7280 460 0 0 {name=l468 lab=PG}
 C {devices/lab_pin.sym} 7320 430 0 1 {name=l469 lab=VDD}
@@ -495,3 +495,6 @@ C {devices/lab_pin.sym} 7280 860 0 0 {name=l476 lab=NCAS}
 C {devices/lab_pin.sym} 7320 890 0 1 {name=l477 lab=NAC}
 C {devices/lab_pin.sym} 7320 860 0 1 {name=l478 lab=VSS}
 T {folded cascode: holds NAC, so MNA and MKB no longer follow VDD} 7430 850 0 0 0.2 0.2 {}
+T {Convergence hint} 7200 1100 0 0 0.4 0.4 {}
+C {devices/code_shown.sym} 7200 1200 0 0 {name=NODESET only_toplevel=false value=".nodeset v(NAC)=0.45"}
+T {NAC sits at 0.40 to 0.65 V at every corner. Without the hint the op at 1.98 V and -40 C (fast) failed in the drift bench, whose gmin is 1e-11. A hint only, LVS ignores it} 7200 1300 0 0 0.2 0.2 {}
