@@ -193,7 +193,7 @@ proc mos_shift {device} {
 # the centroid of every group of the groups table found in it, returns the
 # right edge
 proc mos_row {name x y bulk channel} {
-    global rows groups island_gap
+    global rows groups island_gap placed
     lassign $rows($name) device w l columns
     lassign [mos_shift $device] shift head ring
     set pitch [expr {$l + 0.29}]
@@ -279,10 +279,31 @@ proc mos_row {name x y bulk channel} {
         set sum 0.0
         foreach place $places($key) { set sum [expr {$sum + $place}] }
         set count [llength $places($key)]
+        set placed($name,$group) [list $sum $count $yc]
         puts [format "centroid %-8s %-5s x %8.3f  y %7.3f  fingers %2d  row centre %8.3f" \
             $name $group [expr {$sum / $count}] $yc $count [expr {($left + $right) / 2.0}]]
     }
     return $right
+}
+
+# Centroid of each group over rows drawn as one block
+proc block_centroids {block names} {
+    global groups placed
+    foreach {group drain gate source} $groups {
+        set sum 0.0
+        set count 0
+        set ysum 0.0
+        foreach name $names {
+            if {![info exists placed($name,$group)]} { continue }
+            lassign $placed($name,$group) row_sum row_count yc
+            set sum [expr {$sum + $row_sum}]
+            set count [expr {$count + $row_count}]
+            set ysum [expr {$ysum + $row_count * $yc}]
+        }
+        if {$count == 0} { continue }
+        puts [format "centroid %-8s %-5s x %8.3f  y %7.3f  fingers %2d" \
+            $block $group [expr {$sum / $count}] [expr {$ysum / $count}] $count]
+    }
 }
 
 # Top of the tallest of the rows placed side by side from y
@@ -303,6 +324,22 @@ proc row_top {names y} {
 # list {net_bottom net_top}: "-" leaves an end to a jumper, "VSS VSS" is a
 # shorted dummy. Jumpers {from to end level} join the ends of two segments
 # on metal2 at one of two heights.
+
+# Segments and jumpers of one resistor in count segments in series, from
+# net first at the given end of the first segment to net last
+proc series {count first last start} {
+    set other [expr {$start eq "top" ? "bottom" : "top"}]
+    set segments {}
+    set jumpers {}
+    for {set k 0} {$k < $count} {incr k} {
+        set ends {- -}
+        if {$k == 0} { lset ends [expr {$start eq "top"}] $first }
+        if {$k == $count - 1} { lset ends [expr {($count % 2 == 1) == ($other eq "top")}] $last }
+        lappend segments $ends
+        if {$k < $count - 1} { lappend jumpers $k [expr {$k + 1}] [expr {$k % 2 ? $start : $other}] 1 }
+    }
+    return [list $segments $jumpers]
+}
 
 proc res_row {w l x y segments jumpers bulk channel {above ""}} {
     global channel_nets
@@ -516,7 +553,7 @@ file mkdir build/gds
 # ----------------------------------------------------------------------------
 
 new_cell bethall_bias
-set x0 27.0
+set x0 39.0
 
 # Matched groups, whose centroids the rows print: name, drain, gate, source
 set groups {
@@ -526,71 +563,87 @@ set groups {
     MA2   X1D    VA     TA1
     MC3   PCD    PCD    VDD
     MC4   PC     PCD    VDD
-    MP1   VA     PG     VDD
-    MP2   VB     PG     VDD
-    MPNB  NB     PG     VDD
-    MPK   VKT    PG     VDD
-    MPC   RCT    PC     VDD
-    MPB   SUM    PC     VDD
+    MP1   VAC    PG     VDD
+    MP2   VBC    PG     VDD
+    MPNB  NBC    PG     VDD
+    MPK   VKC    PG     VDD
+    MPH   VHC    PG     VDD
+    MPC   RCC    PC     VDD
+    MPB   SBC    PC     VDD
     MA3   X1D    X1D    VDD
     MA4   X1     X1D    VDD
-    MNA   SUM    NB     VSS
+    MNA   NAC    NB     VSS
     MNB   NB     NB     VSS
     MKT   KA     NB     VSS
+    MNHD  PCAS   NB     VSS
     MA7   A1O    NBF    VSS
     MSN   SU     NBF    VSS
     MA5   TA1    NBF    VSS
-    MPS   SUM    SUM    VDD
-    MPO   IBIAS  SUM    VDD
+    MPS   XS     SUM    VDD
+    MPO   XO     SUM    VDD
 }
 
-# A2 pair between dummies of its own, A2 tail, knee pair, A1 pair ABBA
-row a2_pair   nfet_01v8_lvt  4     4     {VSS (VSS) VSS | PCD (RCTG) TA2 (VA) PC | VSS (VSS) VSS}
-row a2_tail   nfet_01v8      2     8     {VSS (VSS) VSS (NB) TA2 (TA2) TA2}
+# A2 pair ABBA between dummies of its own, A2 tail, CTAT cascode, knee pair,
+# knee cascode, A1 pair ABBA
+row a2_pair   nfet_01v8_lvt  8     4     {VSS (VSS) VSS | PCD (RCTG) TA2 (VA) PC (VA) TA2 (RCTG) PCD | VSS (VSS) VSS}
+row a2_tail   nfet_01v8      4     16    {VSS (VSS) VSS (NB) TA2 (TA2) TA2}
+row MHC       pfet_01v8_lvt  8     2     {RCC (PCAS) RCT (PCAS) RCC}
 row knee_a    nfet_01v8_lvt  4     4     {VDD (VKT) KA}
-row knee_b    nfet_01v8_lvt  4     4     {SUM (VA) KB}
+row knee_b    nfet_01v8_lvt  4     4     {NAC (VA) KB}
+row MNAC      nfet_01v8_lvt  10    2     {NAC (NCAS) SUM (NCAS) NAC}
 row a1_pair   nfet_01v8_lvt  7.5   10    {
     TA1 (TA1) TA1 (VB) X1 (VB) TA1 (VA) X1D (VA) TA1
                   (VA) X1D (VA) TA1 (VB) X1 (VB) TA1 (TA1) TA1
 }
 
-# CTAT switch and loads, PTAT and CTAT mirrors, A1 loads and output stage.
-# The mirror and A1 rows are drawn in half units (w 4 for the schematic's 8),
-# so every group has an even count and MPB's two halves share SUM at the
-# centre.
+# CTAT switch and loads, A1 loads and output stage, bias branch of NCAS
 row MXPC      pfet_01v8      0.42  0.5   {PC (EN) VDD}
-row a2_load   pfet_01v8_lvt  8     4     {VDD (VDD) VDD | PCD (PCD) VDD (PCD) PC | VDD (VDD) VDD}
-row mirror    pfet_01v8_lvt  4     4     {
-    VDD (VDD) VDD (PG) VKT (PG) VDD (PG) NB (PG) VDD (PG) VA (PG) VDD (PG) VB (PG) VDD
-                  (PG) VA (PG) VDD (PG) VB (PG) VDD (PC) RCT (PC) VDD (PC) SUM
-                  (PC) VDD (PC) RCT (PC) VDD (PG) VB (PG) VDD (PG) VA (PG) VDD
-                  (PG) VB (PG) VDD (PG) VA (PG) VDD (PG) NB (PG) VDD (PG) VKT (PG) VDD (VDD) VDD
+row a2_load   pfet_01v8_lvt  6     12    {VDD (VDD) VDD | PCD (PCD) VDD (PCD) PC | VDD (VDD) VDD}
+row a1_load   pfet_01v8_lvt  8     12    {X1D (X1D) X1D (X1D) VDD (X1D) X1 (X1D) VDD (X1D) X1D (X1D) X1D}
+row a1_out    pfet_01v8_lvt  8     6     {VDD (VDD) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (VDD) VDD}
+row MPNC      pfet_01v8_lvt  8     12    {VDD (PG) NCC (PG) VDD}
+
+# PTAT and CTAT mirrors in two equal rows, one finger of each unit in a row.
+# Each unit has two fingers, so MPNB, MPK, MPH and MPC have one finger in
+# each half of a row, with the drain at the end of a short diffusion, and
+# MPB's finger holds the centre between two dummies.
+set mirror {
+    VDD (VDD) VDD (PG) VAC (PG) VDD (PG) VBC (PG) VDD | NBC (PG) VDD (PG) VKC | VHC (PG) VDD (PC) RCC |
+    VDD (VDD) VDD (PC) SBC (SBC) SBC |
+    RCC (PC) VDD (PG) VHC | VKC (PG) VDD (PG) NBC | VDD (PG) VBC (PG) VDD (PG) VAC (PG) VDD (VDD) VDD
 }
-row a1_load   pfet_01v8_lvt  4     4     {X1D (X1D) X1D (X1D) VDD (X1D) X1 (X1D) VDD (X1D) X1D (X1D) X1D}
-row a1_out    pfet_01v8_lvt  4     4     {
-    VDD (VDD) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD
-                  (X1) A1O (X1) VDD (X1) A1O (X1) VDD (X1) A1O (X1) VDD (VDD) VDD
+row mirror_a  pfet_01v8_lvt  8     12    $mirror
+row mirror_b  pfet_01v8_lvt  8     12    $mirror
+
+# Cascodes of the mirrors in the mirrors' order, and of the output mirror
+row cascode   pfet_01v8_lvt  8     2     {
+    VAC (PCAS) VA (PCAS) VAC (PCAS) VA (PCAS) VAC | VBC (PCAS) VB (PCAS) VBC (PCAS) VB (PCAS) VBC |
+    NBC (PCAS) NB (PCAS) NBC | VKC (PCAS) VKT (PCAS) VKC | VHC (PCAS) VKM (PCAS) VHC |
+    SBC (PCAS) SUM | NCC (PCAS) NCAS
+}
+row out_cascode pfet_01v8_lvt 16   2     {XS (PCAS) SUM (PCAS) XS | XO (PCAS) IBIAS (PCAS) XO (PCAS) IBIAS (PCAS) XO}
+
+# NB sinks. MNA's odd unit is the centre finger of a diffusion of three MNA
+# fingers, because in one shared diffusion an odd group can only end a row.
+row nb_sink   nfet_01v8      4     16    {
+    KA (KA) KA (NB) VSS (NB) NAC (NB) VSS (NB) NB (NB) VSS (NB) NAC (NB) VSS (NB) PCAS (PCAS) PCAS |
+    VSS (VSS) VSS (NB) NAC (NB) VSS (NB) NAC (NAC) NAC |
+    PCAS (PCAS) PCAS (NB) VSS (NB) NAC (NB) VSS (NB) NB (NB) VSS (NB) NAC (NB) VSS (NB) KA (KA) KA
 }
 
-# NB sinks. MNA's odd unit has a diffusion of its own at the centre, because
-# in one shared diffusion an odd group can only end a row.
-row nb_sink   nfet_01v8      2     8     {
-    KA (KA) KA (NB) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (VSS) VSS |
-    VSS (VSS) VSS (NB) SUM (NB) VSS (NB) SUM (SUM) SUM |
-    VSS (VSS) VSS (NB) SUM (NB) VSS (NB) NB (NB) VSS (NB) SUM (NB) VSS (NB) KA (KA) KA
-}
-
-# NBF sinks, output mirror
-row nbf_sink  nfet_01v8      2     8     {
+# NBF sinks, output mirror in two equal rows
+row nbf_sink  nfet_01v8      4     16    {
     A1O (A1O) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (NBF) VSS (NBF) TA1
                   (NBF) VSS (NBF) A1O (NBF) VSS (NBF) SU (NBF) VSS (NBF) A1O (A1O) A1O
 }
-row output    pfet_01v8_lvt  16    8     {
-    VDD (VDD) VDD (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD
-                  (SUM) IBIAS (SUM) VDD (SUM) SUM (SUM) VDD (SUM) IBIAS (SUM) VDD (VDD) VDD
+set output {
+    VDD (VDD) VDD (SUM) XO (SUM) VDD (SUM) XS (SUM) VDD (SUM) XO (SUM) VDD
+                  (SUM) XO (SUM) VDD (SUM) XS (SUM) VDD (SUM) XO (SUM) VDD (VDD) VDD
 }
+row output_a  pfet_01v8_lvt  12    12    $output
+row output_b  pfet_01v8_lvt  12    12    $output
 
-# Enable switches and start-up
+# Enable switches, start-up and cascode bias
 row MIN       nfet_01v8      0.5   0.15  {ENB (EN) VSS}
 row MXNB      nfet_01v8      0.42  0.5   {NB (ENB) VSS}
 row MXNBF     nfet_01v8      0.42  0.5   {NBF (ENB) VSS}
@@ -598,46 +651,45 @@ row MXVA      nfet_01v8      0.42  1     {VA (ENB) VSS}
 row MXVB      nfet_01v8      0.42  1     {VB (ENB) VSS}
 row MSD       nfet_01v8      0.42  0.5   {SU (ENB) VSS}
 row MSK       nfet_01v8      0.42  2     {PG (SU) VSS}
+row MSKC      nfet_01v8      0.42  2     {PCAS (SU) VSS}
 row MSF       nfet_01v8      1     0.5   {NBF (SU) NB}
+row MNCD      nfet_01v8      0.5   12    {NCAS (NCAS) VSS}
 row MIP       pfet_01v8      1     0.15  {ENB (EN) VDD}
 row MXPG      pfet_01v8      0.42  0.5   {PG (EN) VDD}
 row MXX1      pfet_01v8      0.42  0.5   {X1 (EN) VDD}
 row MXS       pfet_01v8      0.42  0.5   {SUM (EN) VDD}
 row MSP       pfet_01v8      0.42  20    {SU (ENB) VDD}
+row MHD       pfet_01v8_lvt  0.7   4     {PCAS (PCAS) VDD}
 
-# res_high_po 0.69 in straight segments, left to right: name, length,
-# segments, jumpers. The kit's model adds a head of about 520 Ohm to every
-# segment, so the segments are long (at most 130 um) to keep each resistor
-# within 0.9% of its single schematic instance.
+# res_high_po 0.69 in straight segments in series: name, length, segments,
+# end nets, end of the first net. The kit's model adds a head of about
+# 520 Ohm to every segment, so the segments are long (at most 130 um) to keep
+# each resistor within 0.9% of its single schematic instance. An odd count
+# puts the last net at the other end.
 set resistors {
-    RC    520.21  {{VSS -} {- -} {- -} {- -} {- RCT}}
-                  {0 1 top 1  1 2 bottom 1  2 3 top 1  3 4 bottom 1}
-    RP    24.3    {{VBQ VB}}
-                  {}
-    RF    1000    {{NBF -} {- -} {- -} {- -} {- -} {- -} {- -} {NB -}}
-                  {0 1 top 1  1 2 bottom 1  2 3 top 1  3 4 bottom 1  4 5 top 1  5 6 bottom 1  6 7 top 1}
-    RK1   376.75  {{VKM -} {- -} {- VKT}}
-                  {0 1 top 1  1 2 bottom 1}
-    RK2   467.71  {{VSS -} {- -} {- -} {VKM -}}
-                  {0 1 top 1  1 2 bottom 1  2 3 top 1}
-    RE    166.18  {{VSS -} {EH -}}
-                  {0 1 top 1}
-    RS    270.9   {{KA -} {- -} {- KB}}
-                  {0 1 top 1  1 2 bottom 1}
+    RZC   215      2   CCZ   RCT   top
+    RC    541.45   5   VSS   RCT   bottom
+    RZA   150      2   A1Z   A1O   top
+    RP    23.78    1   VBQ   VB    bottom
+    RF    1000     8   NBF   NB    bottom
+    RK1   816.87   7   VSS   VKT   bottom
+    RK2   445.09   4   VSS   VKM   bottom
+    RE    159.69   2   VSS   EH    bottom
+    RS    253.29   3   KA    KB    bottom
 }
 
 # Loop-break resistors, drawn beside the CTAT pair. RLOOPC lies in series
 # with MC1's gate, which every path of the CTAT loop passes, and sits next to
 # the CTAT pair so that little wiring couples into RCTG.
 set breaks {
-    RLOOPC  1     {{RCTG RCT}}  {}
-    RLOOPA  4     {{PG A1O}}    {}
+    RLOOPC  1      1   RCTG  RCT   bottom
+    RLOOPA  4      1   PG    A1O   bottom
 }
 
 # MIM units: name, top plate, bottom plate, side, units
 set capacitors {
-    CC  PC   RCT  20     1
-    CA  A1O  X1   28.25  2
+    CC  PC   CCZ  20     1
+    CA  A1Z  X1   28.25  2
     CF  NBF  VSS  22.4   4
 }
 
@@ -658,15 +710,27 @@ set spines {
     VKT    13.0
     SUM    14.0
     TA1    15.0
-    A1O    16.0
-    X1     17.0
-    X1D    18.0
-    VA     19.0
-    VB     20.0
-    PG     21.0
-    PCD    22.0
-    PC     23.0
-    RCT    24.0
+    XS     16.0
+    XO     17.0
+    NCC    18.0
+    NCAS   19.0
+    NAC    20.0
+    VAC    21.0
+    VBC    22.0
+    NBC    23.0
+    VKC    24.0
+    VHC    25.0
+    SBC    26.0
+    PCAS   27.0
+    A1O    28.0
+    X1     29.0
+    X1D    30.0
+    VA     31.0
+    VB     32.0
+    PG     33.0
+    PCD    34.0
+    RCC    35.0
+    PC     36.0
 }
 
 # Q1 in the centre of eight Q8 units, a ring of dummies around them
@@ -685,94 +749,113 @@ set y [expr {$y + 5 * 6.44 + 1.0}]
 # is used above rise into the channel above the row, so RCT stays short.
 set y [channel_under res $y {VSS VBQ NB NBF VKM EH KA}]
 set longest 0
-foreach {name length segments jumpers} $resistors {
-    set longest [expr {max($longest, $length / [llength $segments])}]
+foreach {name length count first last start} $resistors {
+    set longest [expr {max($longest, $length / $count)}]
 }
-set above [channel_under pairs [res_top $longest $y] \
-    {PCD PC VSS RCTG RCT PG A1O TA2 VDD KA VKT SUM KB VA VB TA1 X1 X1D NB}]
+set above [channel_under pairs [res_top $longest $y] {
+    PCD PC VSS RCTG RCT CCZ RCC PCAS VDD PG A1O A1Z TA2 KA VKT NAC KB VA NCAS SUM VB TA1 X1 X1D NB
+}]
 set x [res_row 0.69 $longest $x0 $y {{VSS VSS}} {} VSS res]
-foreach {name length segments jumpers} $resistors {
-    set l [expr {$length / [llength $segments]}]
-    set x [res_row 0.69 $l [expr {$x + 1.0}] $y $segments $jumpers VSS res pairs]
+foreach {name length count first last start} $resistors {
+    lassign [series $count $first $last $start] segments jumpers
+    set x [res_row 0.69 [expr {$length / $count}] [expr {$x + 1.0}] $y $segments $jumpers VSS res pairs]
 }
 set x [res_row 0.69 $longest [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
 set y $above
 
-# CTAT pair with its loop break and Miller capacitor, A1's loop break, A2's
-# tail, knee pair, A1 pair ABBA. The CTAT loop's nets are kept short, next to
-# the resistors and at the left of each row, because their wiring
-# capacitance at RCT sets the second pole of that loop.
+# CTAT pair, its loop break, Miller capacitor and cascode, A1's loop break
+# and Miller capacitor, A2's tail, knee pair, knee cascode, A1 pair ABBA.
+# The CTAT loop's nets are kept short, next to the resistors and at the left
+# of each row, because their wiring capacitance at RCT sets the second pole
+# of that loop.
 set high $y
-set x [expr {[mos_row a2_pair $x0 $y VSS pairs] + 2}]
-foreach part {RLOOPC CC RLOOPA} {
+set x $x0
+foreach part {a2_pair RLOOPC CC MHC RLOOPA CA a2_tail knee_a knee_b MNAC a1_pair} {
+    if {[info exists rows($part)]} {
+        set bulk [expr {[string match pfet* [lindex $rows($part) 0]] ? "VDD" : "VSS"}]
+        set x [expr {[mos_row $part $x $y $bulk pairs] + 2}]
+    }
     foreach {name top bottom side count} $capacitors {
         if {$name eq $part} {
-            set x [cap_row $side $side [expr {$x + 3}] [expr {$y + 1.5}] $count $top $bottom pairs]
+            set x [cap_row $side $side [expr {$x + 1}] [expr {$y + 1.5}] $count $top $bottom pairs]
             set high [expr {max($high, [cap_top $side [expr {$y + 1.5}]])}]
         }
     }
-    foreach {name length segments jumpers} $breaks {
+    foreach {name length count first last start} $breaks {
         if {$name eq $part} {
-            set l [expr {$length / [llength $segments]}]
-            set x [res_row 0.69 $l $x $y $segments $jumpers VSS pairs]
+            lassign [series $count $first $last $start] segments jumpers
+            set l [expr {$length / $count}]
+            set x [expr {[res_row 0.69 $l $x $y $segments $jumpers VSS pairs] + 1.0}]
             set high [expr {max($high, [res_top $l $y])}]
-            set x [expr {$x + 1.0}]
         }
     }
 }
-set x [mos_row a2_tail [expr {$x + 1}] $y VSS pairs]
-set x [mos_row knee_a [expr {$x + 2}] $y VSS pairs]
-set x [mos_row knee_b [expr {$x + 2}] $y VSS pairs]
-set x [mos_row a1_pair [expr {$x + 2}] $y VSS pairs]
-set y [expr {max($high, [row_top {a2_pair a2_tail knee_a knee_b a1_pair} $y])}]
+set y [expr {max($high, [row_top {a2_pair a2_tail MHC knee_a knee_b MNAC a1_pair} $y])}]
 
-# CTAT switch, CTAT loads, CTAT and PTAT mirrors, A1 loads
-set y [channel_under mirrors $y {PC PCD VDD RCT SUM EN PG VA VB NB VKT X1D X1}]
+# CTAT switch, CTAT loads, first mirror row, A1 loads
+set y [channel_under mirrors $y {PC PCD VDD RCC SBC EN PG VAC VBC NBC VKC VHC X1D X1}]
 set x [mos_row MXPC $x0 $y VDD mirrors]
 set x [mos_row a2_load [expr {$x + 2}] $y VDD mirrors]
-set x [mos_row mirror [expr {$x + 4}] $y VDD mirrors]
+set mirror_x [expr {$x + 4}]
+set x [mos_row mirror_a $mirror_x $y VDD mirrors]
 mos_row a1_load [expr {$x + 2}] $y VDD mirrors
-set y [row_top {MXPC a2_load mirror a1_load} $y]
+set y [row_top {MXPC a2_load mirror_a a1_load} $y]
+
+# Second mirror row above the first, NCAS branch, A1 output stage
+set y [channel_under mirrors_b $y {PC VDD RCC SBC PG VAC VBC NBC VKC VHC NCC X1 A1O}]
+set x [mos_row mirror_b $mirror_x $y VDD mirrors_b]
+set x [mos_row MPNC [expr {$x + 2}] $y VDD mirrors_b]
+mos_row a1_out [expr {$x + 2}] $y VDD mirrors_b
+set y [row_top {mirror_b MPNC a1_out} $y]
+block_centroids mirror {mirror_a mirror_b}
+
+# Mirror cascodes
+set y [channel_under cascodes $y {VDD PCAS VAC VA VBC VB NBC NB VKC VKT VHC VKM SBC SUM NCC NCAS}]
+mos_row cascode $mirror_x $y VDD cascodes
+set y [row_top cascode $y]
 
 # NB sinks
-set y [channel_under sinks $y {VSS SUM NB KA}]
+set y [channel_under sinks $y {VSS NAC NB KA PCAS}]
 mos_row nb_sink $x0 $y VSS sinks
 set y [row_top nb_sink $y]
 
-# NBF sinks
-set y [channel_under filtered $y {VSS A1O SU TA1 NBF}]
-mos_row nbf_sink $x0 $y VSS filtered
-set y [row_top nbf_sink $y]
+# NBF sinks, first output row
+set y [channel_under filtered $y {VSS A1O SU TA1 NBF VDD SUM XS XO}]
+set x [mos_row nbf_sink $x0 $y VSS filtered]
+set output_x [expr {$x + 4}]
+mos_row output_a $output_x $y VDD filtered
+set y [row_top {nbf_sink output_a} $y]
 
-# Output mirror, A1 output stage
-set y [channel_under output $y {VDD SUM IBIAS X1 A1O}]
-set x [mos_row output $x0 $y VDD output]
-mos_row a1_out [expr {$x + 4}] $y VDD output
-set y [row_top {output a1_out} $y]
+# Output cascodes, second output row above the first
+set y [channel_under output $y {VDD SUM XS XO PCAS IBIAS}]
+mos_row out_cascode $x0 $y VDD output
+mos_row output_b $output_x $y VDD output
+set y [row_top {out_cascode output_b} $y]
+block_centroids output {output_a output_b}
 
-# Enable switches and start-up, n side
-set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG}]
+# Enable switches, start-up and cascode bias, n side
+set y [channel_under switches_n $y {VSS ENB EN NB NBF VA VB SU PG PCAS NCAS}]
 set x $x0
-set switches {MIN MXNB MXNBF MXVA MXVB MSD MSK MSF}
+set switches {MIN MXNB MXNBF MXVA MXVB MSD MSK MSKC MSF MNCD}
 foreach name $switches {
     set x [expr {[mos_row $name $x $y VSS switches_n] + 2}]
 }
 set y [row_top $switches $y]
 
-# Enable switches and start-up, p side
-set y [channel_under switches_p $y {VDD ENB EN PG X1 SUM SU}]
+# Enable switches, start-up and cascode bias, p side
+set y [channel_under switches_p $y {VDD ENB EN PG X1 SUM SU PCAS}]
 set x $x0
-set switches {MIP MXPG MXX1 MXS MSP}
+set switches {MIP MXPG MXX1 MXS MSP MHD}
 foreach name $switches {
     set x [expr {[mos_row $name $x $y VDD switches_p] + 2}]
 }
 set y [row_top $switches $y]
 
-# Filter and A1 Miller capacitors, kept 1.5 um clear of the channel's metal3 (capm.11)
-set y [expr {[channel_under caps $y {VSS A1O X1 NBF}] + 1.5}]
+# Filter capacitors, kept 1.5 um clear of the channel's metal3 (capm.11)
+set y [expr {[channel_under caps $y {VSS NBF}] + 1.5}]
 set x $x0
 foreach {name top bottom side count} $capacitors {
-    if {$name ne "CC"} {
+    if {$name eq "CF"} {
         set x [cap_row $side $side $x $y $count $top $bottom caps]
     }
 }
