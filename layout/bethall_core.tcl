@@ -553,7 +553,7 @@ file mkdir build/gds
 # ----------------------------------------------------------------------------
 
 new_cell bethall_bias
-set x0 39.0
+set x0 38.0
 
 # Matched groups, whose centroids the rows print: name, drain, gate, source
 set groups {
@@ -724,13 +724,12 @@ set spines {
     PCAS   27.0
     A1O    28.0
     X1     29.0
-    X1D    30.0
-    VA     31.0
-    VB     32.0
-    PG     33.0
-    PCD    34.0
-    RCC    35.0
-    PC     36.0
+    VA     30.0
+    VB     31.0
+    PG     32.0
+    PCD    33.0
+    RCC    34.0
+    PC     35.0
 }
 
 # Q1 in the centre of eight Q8 units, a ring of dummies around them
@@ -764,13 +763,14 @@ set x [res_row 0.69 $longest [expr {$x + 1.0}] $y {{VSS VSS}} {} VSS res]
 set y $above
 
 # CTAT pair, its loop break, Miller capacitor and cascode, A1's loop break
-# and Miller capacitor, A2's tail, knee pair, knee cascode, A1 pair ABBA.
+# and Miller capacitor, A1 pair ABBA and loads, A2's tail, knee pair, knee
+# cascode. A1's loads sit beside its pair, so X1D needs no spine.
 # The CTAT loop's nets are kept short, next to the resistors and at the left
 # of each row, because their wiring capacitance at RCT sets the second pole
 # of that loop.
 set high $y
 set x $x0
-foreach part {a2_pair RLOOPC CC MHC RLOOPA CA a2_tail knee_a knee_b MNAC a1_pair} {
+foreach part {a2_pair RLOOPC CC MHC RLOOPA CA a1_pair a1_load a2_tail knee_a knee_b MNAC} {
     if {[info exists rows($part)]} {
         set bulk [expr {[string match pfet* [lindex $rows($part) 0]] ? "VDD" : "VSS"}]
         set x [expr {[mos_row $part $x $y $bulk pairs] + 2}]
@@ -790,23 +790,22 @@ foreach part {a2_pair RLOOPC CC MHC RLOOPA CA a2_tail knee_a knee_b MNAC a1_pair
         }
     }
 }
-set y [expr {max($high, [row_top {a2_pair a2_tail MHC knee_a knee_b MNAC a1_pair} $y])}]
+set y [expr {max($high, [row_top {a2_pair MHC a1_pair a1_load a2_tail knee_a knee_b MNAC} $y])}]
 
-# CTAT switch, CTAT loads, first mirror row, A1 loads
-set y [channel_under mirrors $y {PC PCD VDD RCC SBC EN PG VAC VBC NBC VKC VHC X1D X1}]
+# CTAT switch, CTAT loads, first mirror row, A1 output stage
+set y [channel_under mirrors $y {PC PCD VDD RCC SBC EN PG VAC VBC NBC VKC VHC X1 A1O}]
 set x [mos_row MXPC $x0 $y VDD mirrors]
 set x [mos_row a2_load [expr {$x + 2}] $y VDD mirrors]
 set mirror_x [expr {$x + 4}]
 set x [mos_row mirror_a $mirror_x $y VDD mirrors]
-mos_row a1_load [expr {$x + 2}] $y VDD mirrors
-set y [row_top {MXPC a2_load mirror_a a1_load} $y]
+mos_row a1_out [expr {$x + 2}] $y VDD mirrors
+set y [row_top {MXPC a2_load mirror_a a1_out} $y]
 
-# Second mirror row above the first, NCAS branch, A1 output stage
-set y [channel_under mirrors_b $y {PC VDD RCC SBC PG VAC VBC NBC VKC VHC NCC X1 A1O}]
+# Second mirror row above the first, NCAS branch
+set y [channel_under mirrors_b $y {PC VDD RCC SBC PG VAC VBC NBC VKC VHC NCC}]
 set x [mos_row mirror_b $mirror_x $y VDD mirrors_b]
-set x [mos_row MPNC [expr {$x + 2}] $y VDD mirrors_b]
-mos_row a1_out [expr {$x + 2}] $y VDD mirrors_b
-set y [row_top {mirror_b MPNC a1_out} $y]
+mos_row MPNC [expr {$x + 2}] $y VDD mirrors_b
+set y [row_top {mirror_b MPNC} $y]
 block_centroids mirror {mirror_a mirror_b}
 
 # Mirror cascodes
