@@ -80,9 +80,13 @@ because halving them would change the kit's model of the device.
 ----------
 
 Both cells are clean in DRC in Magic and the kit's KLayout deck and match
-their schematics in LVS. The bias generator takes 186,130 um2, against
+their schematics in LVS. The bias generator takes 180,660 um2, against
 78,025 um2 before the cascodes and the longer units, and the preamp is
 drawn as before.
 
 The stability bench at tt gives a core loop phase margin of 45.2 deg on the
 extraction against 48.1 deg on the schematic (layout_a1_load_wiring.rst).
+The drift bench at tt gives a sens_error_pct of 0.083% and a
+sens_error_fullscale_pct of 0.900% on the extraction, against 0.276% and
+0.575% on the schematic. The share of the resistor heads in that difference
+(layout_resistor_heads.rst) has not been separated on this drawing.
