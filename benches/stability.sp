@@ -28,6 +28,21 @@ xload   vdd 0 hall_p hall_n outp outn ref 0 cal_b bethall_preamp
 * IBIAS is the preamp mirror's gate, near 0.55 V at every corner
 .nodeset v(ibias)=0.55
 
+* Bias core hint
+* With IBIAS alone, every op at sf, 1.98 V, -40 C failed gmin stepping and
+* the transient's op, at reltol 1e-5, fell back from source stepping to a
+* transient op. The core's nodes are held near their nominal solution at tt,
+* 1.8 V and 27 C, with the PMOS side and the cascode gate PCAS written
+* against the supply. The transient's op still fell back there until the
+* plate's sense nodes were hinted at half the plate bias as well.
+.nodeset v(xdut.va)=0.72 v(xdut.vb)=0.72 v(xdut.rct)=0.72
+.nodeset v(xdut.nb)=0.66 v(xdut.nbf)=0.66 v(xdut.su)=0.02
+.nodeset v(xdut.pg)={vdd-0.67} v(xdut.a1o)={vdd-0.67}
+.nodeset v(xdut.x1)={vdd-0.6} v(xdut.x1d)={vdd-0.6}
+.nodeset v(xdut.pc)={vdd-0.69} v(xdut.sum)={vdd-0.63}
+.nodeset v(xdut.pcas)={vdd-0.97} v(xdut.ncas)=1.08
+.nodeset v(hall_p)={vplate/2} v(hall_n)={vplate/2}
+
 * ----------------------------------------------------------------------------
 * Injection at each loop break
 * ----------------------------------------------------------------------------
