@@ -230,10 +230,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
 T {4 pF bias filter, 4 units under the 30 um MIM limit} 2930 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=3 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1Z}
 C {devices/lab_pin.sym} 2800 1890 0 0 {name=l116 lab=X1}
-T {3.2 pF Miller through RZA, 2 units under the 30 um MIM limit} 2930 1850 0 0 0.2 0.2 {}
+T {4.8 pF Miller through RZA, 3 units of 28.25 um, m = mult = 3} 2930 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 2060 0 0 {name=RLOOPA W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2780 2060 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 2800 2030 0 0 {name=l117 lab=A1O}
@@ -275,10 +276,11 @@ C {devices/lab_pin.sym} 3680 1060 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=RCT}
 C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=RCTG}
 T {1.0 kOhm loop break in series with MC1's gate, which every path of the loop passes} 3830 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PC}
 C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=CCZ}
-T {0.8 pF Miller through RZC} 3830 1250 0 0 0.2 0.2 {}
+T {1.8 pF Miller through RZC, one 30 um unit} 3830 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCC}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
@@ -376,16 +378,16 @@ C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
 C {devices/lab_pin.sym} 5520 660 0 1 {name=l197 lab=VDD}
 T {8 units in one instance, twice MPS, 10 uA at 27 C, through MHO} 5630 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 2260 0 0 {name=RZA W=0.69 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 2260 0 0 {name=RZA W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 2230 0 0 {name=l401 lab=A1O}
 C {devices/lab_pin.sym} 2800 2290 0 0 {name=l402 lab=A1Z}
 C {devices/lab_pin.sym} 2780 2260 0 0 {name=l403 lab=VSS}
-T {70 kOhm in series with CA, zero above UGF for the long loads, drawn as series segments} 2930 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 1860 0 0 {name=RZC W=0.69 L=215 model=res_high_po spiceprefix=X mult=1}
+T {95 kOhm in series with CA, its zero near the PG pole, drawn as series segments} 2930 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 1860 0 0 {name=RZC W=0.69 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1830 0 0 {name=l404 lab=RCT}
 C {devices/lab_pin.sym} 3700 1890 0 0 {name=l405 lab=CCZ}
 C {devices/lab_pin.sym} 3680 1860 0 0 {name=l406 lab=VSS}
-T {100 kOhm in series with CC, zero for the long A2 loads, drawn as series segments} 3830 1850 0 0 0.2 0.2 {}
+T {142 kOhm in series with CC, its zero near the PC pole, drawn as series segments} 3830 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MSKC L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l407 lab=PCAS}
 C {devices/lab_pin.sym} 980 1060 0 0 {name=l408 lab=SU}
