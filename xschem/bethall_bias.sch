@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 2360 260 0 0 {name=l322 lab=PG}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l324 lab=VDD}
 T {PTAT mirror, 4 unit instances interleaved with MP1, 4.6 uA} 1880 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=23.78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=23.89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
 C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 3840 1460 0 0 {name=l330 lab=PC}
 C {devices/lab_pin.sym} 3880 1430 0 1 {name=l331 lab=VDD}
 C {devices/lab_pin.sym} 3880 1460 0 1 {name=l332 lab=VDD}
 T {CTAT mirror, 2 unit instances in the mirror row, I_C = 2.9 uA} 3680 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=541.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=562.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
@@ -309,12 +309,12 @@ C {devices/lab_pin.sym} 4740 60 0 0 {name=l334 lab=PG}
 C {devices/lab_pin.sym} 4780 30 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 4780 60 0 1 {name=l336 lab=VDD}
 T {cold knee mirror, 2 unit instances in the mirror row, 2.3 uA into RK1 through MHK} 4580 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=816.87 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=816.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
 T {386 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=445.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=451.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
 C {devices/lab_pin.sym} 4620 690 0 1 {name=l162 lab=EH}
 C {devices/lab_pin.sym} 4620 660 0 1 {name=l163 lab=VSS}
 T {hot current, on near 80 C} 4730 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=159.69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=157.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
 C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
@@ -342,7 +342,7 @@ C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
 C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
 C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
 T {matched pair, own instance, Vbe side, cold current into NAC} 4730 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=253.29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=296.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
 C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
