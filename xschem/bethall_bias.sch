@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 2360 260 0 0 {name=l322 lab=PG}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l324 lab=VDD}
 T {PTAT mirror, 4 unit instances interleaved with MP1, 4.6 uA} 1880 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=23.78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=23.89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
 C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
@@ -230,10 +230,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
 T {4 pF bias filter, 4 units under the 30 um MIM limit} 2930 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=3 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1Z}
 C {devices/lab_pin.sym} 2800 1890 0 0 {name=l116 lab=X1}
-T {3.2 pF Miller through RZA, 2 units under the 30 um MIM limit} 2930 1850 0 0 0.2 0.2 {}
+T {4.8 pF Miller through RZA, 3 units of 28.25 um, m = mult = 3} 2930 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 2060 0 0 {name=RLOOPA W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2780 2060 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 2800 2030 0 0 {name=l117 lab=A1O}
@@ -275,10 +276,11 @@ C {devices/lab_pin.sym} 3680 1060 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=RCT}
 C {devices/lab_pin.sym} 3700 1090 0 0 {name=l140 lab=RCTG}
 T {1.0 kOhm loop break in series with MC1's gate, which every path of the loop passes} 3830 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1260 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 3700 1230 0 0 {name=l141 lab=PC}
 C {devices/lab_pin.sym} 3700 1290 0 0 {name=l142 lab=CCZ}
-T {0.8 pF Miller through RZC} 3830 1250 0 0 0.2 0.2 {}
+T {1.8 pF Miller through RZC, one 30 um unit} 3830 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 1460 0 0 {name=MPCA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1490 0 1 {name=l143 lab=RCC}
 C {devices/lab_pin.sym} 3680 1460 0 0 {name=l144 lab=PC}
@@ -290,7 +292,7 @@ C {devices/lab_pin.sym} 3840 1460 0 0 {name=l330 lab=PC}
 C {devices/lab_pin.sym} 3880 1430 0 1 {name=l331 lab=VDD}
 C {devices/lab_pin.sym} 3880 1460 0 1 {name=l332 lab=VDD}
 T {CTAT mirror, 2 unit instances in the mirror row, I_C = 2.9 uA} 3680 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=541.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=562.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
@@ -307,12 +309,12 @@ C {devices/lab_pin.sym} 4740 60 0 0 {name=l334 lab=PG}
 C {devices/lab_pin.sym} 4780 30 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 4780 60 0 1 {name=l336 lab=VDD}
 T {cold knee mirror, 2 unit instances in the mirror row, 2.3 uA into RK1 through MHK} 4580 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=816.87 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=816.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
 T {386 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=445.09 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=451.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
@@ -323,7 +325,7 @@ C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
 C {devices/lab_pin.sym} 4620 690 0 1 {name=l162 lab=EH}
 C {devices/lab_pin.sym} 4620 660 0 1 {name=l163 lab=VSS}
 T {hot current, on near 80 C} 4730 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=159.69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=157.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
 C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
@@ -340,7 +342,7 @@ C {devices/lab_pin.sym} 4580 1260 0 0 {name=l172 lab=VA}
 C {devices/lab_pin.sym} 4620 1290 0 1 {name=l173 lab=KB}
 C {devices/lab_pin.sym} 4620 1260 0 1 {name=l174 lab=VSS}
 T {matched pair, own instance, Vbe side, cold current into NAC} 4730 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=253.29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=296.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
 C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
@@ -376,16 +378,16 @@ C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
 C {devices/lab_pin.sym} 5520 660 0 1 {name=l197 lab=VDD}
 T {8 units in one instance, twice MPS, 10 uA at 27 C, through MHO} 5630 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 2260 0 0 {name=RZA W=0.69 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 2260 0 0 {name=RZA W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 2230 0 0 {name=l401 lab=A1O}
 C {devices/lab_pin.sym} 2800 2290 0 0 {name=l402 lab=A1Z}
 C {devices/lab_pin.sym} 2780 2260 0 0 {name=l403 lab=VSS}
-T {70 kOhm in series with CA, zero above UGF for the long loads, drawn as series segments} 2930 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3700 1860 0 0 {name=RZC W=0.69 L=215 model=res_high_po spiceprefix=X mult=1}
+T {95 kOhm in series with CA, its zero near the PG pole, drawn as series segments} 2930 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3700 1860 0 0 {name=RZC W=0.69 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1830 0 0 {name=l404 lab=RCT}
 C {devices/lab_pin.sym} 3700 1890 0 0 {name=l405 lab=CCZ}
 C {devices/lab_pin.sym} 3680 1860 0 0 {name=l406 lab=VSS}
-T {100 kOhm in series with CC, zero for the long A2 loads, drawn as series segments} 3830 1850 0 0 0.2 0.2 {}
+T {142 kOhm in series with CC, its zero near the PC pole, drawn as series segments} 3830 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1060 0 0 {name=MSKC L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l407 lab=PCAS}
 C {devices/lab_pin.sym} 980 1060 0 0 {name=l408 lab=SU}
