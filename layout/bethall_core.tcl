@@ -667,15 +667,15 @@ row MHD       pfet_01v8_lvt  0.7   4     {PCAS (PCAS) VDD}
 # each resistor within 0.9% of its single schematic instance. An odd count
 # puts the last net at the other end.
 set resistors {
-    RZC   215      2   CCZ   RCT   top
-    RC    541.45   5   VSS   RCT   bottom
-    RZA   150      2   A1Z   A1O   top
-    RP    23.78    1   VBQ   VB    bottom
+    RZC   300      2   CCZ   RCT   top
+    RC    562.75   5   VSS   RCT   bottom
+    RZA   200      2   A1Z   A1O   top
+    RP    23.89    1   VBQ   VB    bottom
     RF    1000     8   NBF   NB    bottom
-    RK1   816.87   7   VSS   VKT   bottom
-    RK2   445.09   4   VSS   VKM   bottom
-    RE    159.69   2   VSS   EH    bottom
-    RS    253.29   3   KA    KB    bottom
+    RK1   816.11   7   VSS   VKT   bottom
+    RK2   451.44   4   VSS   VKM   bottom
+    RE    157.76   2   VSS   EH    bottom
+    RS    296.17   3   KA    KB    bottom
 }
 
 # Loop-break resistors, drawn beside the CTAT pair. RLOOPC lies in series
@@ -688,8 +688,8 @@ set breaks {
 
 # MIM units: name, top plate, bottom plate, side, units
 set capacitors {
-    CC  PC   CCZ  20     1
-    CA  A1Z  X1   28.25  2
+    CC  PC   CCZ  30     1
+    CA  A1Z  X1   28.25  3
     CF  NBF  VSS  22.4   4
 }
 
