@@ -221,11 +221,11 @@ C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
 C {devices/lab_pin.sym} 2820 1290 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 2820 1260 0 1 {name=l109 lab=VSS}
 T {6 units in one instance, 3.5 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
 C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
 C {devices/lab_pin.sym} 2780 1460 0 0 {name=l112 lab=VSS}
-T {460 kOhm bias filter, one instance drawn as series segments} 2930 1450 0 0 0.2 0.2 {}
+T {236 kOhm bias filter, series segments, short because NBF also carries about 6 pF of sink gates} 2930 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
