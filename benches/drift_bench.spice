@@ -74,6 +74,8 @@ xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up u
 * With the cascoded mirrors every -40 C op at fast failed again, and hints
 * on the cascode gates PCAS and NCAS did not help. Hinting the plate's sense
 * nodes at half the plate bias let every one converge by gmin stepping.
+* The folded cascode's node NAC is held too, because the op at 1.98 V and
+* -40 C failed without it.
 .nodeset v(ibias)=0.55
 .nodeset v(xbias.va)=0.72 v(xbias.vb)=0.72 v(xbias.rct)=0.72
 .nodeset v(xbias.nb)=0.67 v(xbias.nbf)=0.67 v(xbias.su)=0.02
@@ -81,4 +83,5 @@ xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up u
 .nodeset v(xbias.x1)={vdd-0.55} v(xbias.x1d)={vdd-0.55}
 .nodeset v(xbias.pc)={vdd-0.63} v(xbias.sum)={vdd-0.63}
 .nodeset v(hall_p)={vplate/2} v(hall_n)={vplate/2}
+.nodeset v(xbias.nac)=0.45
 .option gmin=1e-11

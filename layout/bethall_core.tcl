@@ -671,7 +671,7 @@ set resistors {
     RC    562.75   5   VSS   RCT   bottom
     RZA   200      2   A1Z   A1O   top
     RP    23.89    1   VBQ   VB    bottom
-    RF    1000     8   NBF   NB    bottom
+    RF    500      4   NBF   NB    bottom
     RK1   816.11   7   VSS   VKT   bottom
     RK2   451.44   4   VSS   VKM   bottom
     RE    157.76   2   VSS   EH    bottom

@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
 T {386 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=451.42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=451.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
@@ -497,6 +497,3 @@ C {devices/lab_pin.sym} 7280 860 0 0 {name=l476 lab=NCAS}
 C {devices/lab_pin.sym} 7320 890 0 1 {name=l477 lab=NAC}
 C {devices/lab_pin.sym} 7320 860 0 1 {name=l478 lab=VSS}
 T {folded cascode: holds NAC, so MNA and MKB no longer follow VDD} 7430 850 0 0 0.2 0.2 {}
-T {Convergence hint} 7200 1100 0 0 0.4 0.4 {}
-C {devices/code_shown.sym} 7200 1200 0 0 {name=NODESET only_toplevel=false value=".nodeset v(NAC)=0.45"}
-T {NAC sits at 0.40 to 0.65 V at every corner. Without the hint the op at 1.98 V and -40 C (fast) failed in the drift bench, whose gmin is 1e-11. A hint only, LVS ignores it} 7200 1300 0 0 0.2 0.2 {}
