@@ -197,8 +197,11 @@ echo "phase_margin_deg = $&pm_worst"
 * 1 mV on 1.2 V, so reltol is 1e-5. Against 1e-6 and a 5 ns step this moved
 * the overshoots by under 0.05 points at tt. An abstol of 1e-15 made the
 * transient several times slower and its operating point fall back to a
-* transient op at ff, 1.98 V, -40 C, so abstol keeps its default.
-option reltol=1e-5 vntol=1e-7
+* transient op at ff, 1.98 V, -40 C, so abstol keeps its default. A vntol of
+* 1e-7 did the same at sf, 1.62 V, -40 C, and vntol keeps its default too:
+* reltol sets the tolerance of every node above 0.1 V, and the overshoots at
+* tt and fast read the same to three digits without it.
+option reltol=1e-5
 tran 10n $&t_stop 0 10n
 wrdata stability_steps.txt v(xdut.pc) v(xdut.pg)
 .endc
