@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 2400 90 0 1 {name=l309 lab=VAC}
 C {devices/lab_pin.sym} 2360 60 0 0 {name=l310 lab=PG}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l311 lab=VDD}
 C {devices/lab_pin.sym} 2400 60 0 1 {name=l312 lab=VDD}
-T {PTAT mirror, 4 unit instances interleaved with MP2, 4.6 uA, lvt for 1.62 V at -40 C} 1880 130 0 0 0.2 0.2 {}
+T {PTAT mirror, 4 unit instances of 16/12 in two fingers (192 um2 for matching) interleaved with MP2, 4.6 uA, lvt for 1.62 V at -40 C} 1880 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 260 0 0 {name=MP2A L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 290 0 1 {name=l61 lab=VBC}
 C {devices/lab_pin.sym} 1880 260 0 0 {name=l62 lab=PG}
@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} 2400 290 0 1 {name=l321 lab=VBC}
 C {devices/lab_pin.sym} 2360 260 0 0 {name=l322 lab=PG}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 2400 260 0 1 {name=l324 lab=VDD}
-T {PTAT mirror, 4 unit instances interleaved with MP1, 4.6 uA} 1880 330 0 0 0.2 0.2 {}
+T {PTAT mirror, 4 unit instances of 16/12 interleaved with MP1, 4.6 uA} 1880 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 460 0 0 {name=RP W=0.69 L=23.89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l65 lab=VB}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l66 lab=VBQ}
 C {devices/lab_pin.sym} 1880 460 0 0 {name=l67 lab=VSS}
-T {11.7 kOhm, I_P = 4.7 uA and IBIAS 10 uA at 27 C, one instance} 2030 450 0 0 0.2 0.2 {}
+T {11.8 kOhm, I_P = 4.6 uA and IBIAS 10.0 uA at 27 C, one instance} 2030 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1900 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l68 lab=VA}
 C {devices/lab_pin.sym} 1880 660 0 0 {name=l69 lab=VSS}
@@ -160,7 +160,7 @@ C {sky130_fd_pr/pnp_05v5.sym} 1900 860 0 0 {name=Q8 model=pnp_05v5_W3p40L3p40 m=
 C {devices/lab_pin.sym} 1920 830 0 1 {name=l71 lab=VBQ}
 C {devices/lab_pin.sym} 1880 860 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1920 890 0 1 {name=l73 lab=VSS}
-T {8 units in one instance, one mismatch draw, ring of the 3 x 3 array, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
+T {8 units in one instance, m = mult = 8 (sigma over sqrt 8), ring of the 3 x 3 array, dVbe = U_T ln 8} 2030 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1060 0 0 {name=MPNBA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1090 0 1 {name=l74 lab=NBC}
 C {devices/lab_pin.sym} 1880 1060 0 0 {name=l75 lab=PG}
@@ -171,13 +171,13 @@ C {devices/lab_pin.sym} 2080 1090 0 1 {name=l325 lab=NBC}
 C {devices/lab_pin.sym} 2040 1060 0 0 {name=l326 lab=PG}
 C {devices/lab_pin.sym} 2080 1030 0 1 {name=l327 lab=VDD}
 C {devices/lab_pin.sym} 2080 1060 0 1 {name=l328 lab=VDD}
-T {PTAT mirror, 2 unit instances in the mirror row, 2.3 uA into NB} 1880 1130 0 0 0.2 0.2 {}
+T {PTAT mirror, 2 unit instances of 16/12 in the mirror row, 2.3 uA into NB} 1880 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1260 0 0 {name=MNB L=16 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 1880 1260 0 0 {name=l79 lab=NB}
 C {devices/lab_pin.sym} 1920 1290 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1920 1260 0 1 {name=l81 lab=VSS}
-T {4 units in one instance, one mismatch draw, 0.57 uA a unit} 2030 1250 0 0 0.2 0.2 {}
+T {4 units of 4/16 in one instance, m = mult = 4 (sigma over sqrt 4), 0.57 uA a unit} 2030 1250 0 0 0.2 0.2 {}
 T {Op-amp A1} 2700 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 60 0 0 {name=MA1 L=10 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l82 lab=X1}
@@ -196,19 +196,19 @@ C {devices/lab_pin.sym} 2820 490 0 1 {name=l90 lab=X1D}
 C {devices/lab_pin.sym} 2780 460 0 0 {name=l91 lab=X1D}
 C {devices/lab_pin.sym} 2820 430 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 2820 460 0 1 {name=l93 lab=VDD}
-T {L=12 for offset (area), W/L=1.33, V_SD 0.3 V at fs 125 C, own instance} 2930 450 0 0 0.2 0.2 {}
+T {16/12 in two fingers for gain and offset, W/L 1.33 as MA6, V_SD 0.32 V against V_DSAT 0.19 V at fs 125 C, own instance} 2930 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 660 0 0 {name=MA4 L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 690 0 1 {name=l94 lab=X1}
 C {devices/lab_pin.sym} 2780 660 0 0 {name=l95 lab=X1D}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l96 lab=VDD}
 C {devices/lab_pin.sym} 2820 660 0 1 {name=l97 lab=VDD}
-T {L=12, matches MA3, own instance} 2930 650 0 0 0.2 0.2 {}
+T {16/12, matches MA3, own instance} 2930 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 860 0 0 {name=MA5 L=16 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l98 lab=TA1}
 C {devices/lab_pin.sym} 2780 860 0 0 {name=l99 lab=NBF}
 C {devices/lab_pin.sym} 2820 890 0 1 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 2820 860 0 1 {name=l101 lab=VSS}
-T {2 units in one instance, 1.1 uA tail} 2930 850 0 0 0.2 0.2 {}
+T {2 units of 4/16, m = mult = 2, 1.1 uA tail, V_DS 0.145 V at fs 125 C} 2930 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1060 0 0 {name=MA6 L=6 W=8 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1090 0 1 {name=l102 lab=A1O}
 C {devices/lab_pin.sym} 2780 1060 0 0 {name=l103 lab=X1}
@@ -220,16 +220,17 @@ C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=A1O}
 C {devices/lab_pin.sym} 2780 1260 0 0 {name=l107 lab=NBF}
 C {devices/lab_pin.sym} 2820 1290 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 2820 1260 0 1 {name=l109 lab=VSS}
-T {6 units in one instance, 3.5 uA, PG pole above UGF} 2930 1250 0 0 0.2 0.2 {}
+T {6 units of 4/16 in one instance, m = mult = 6, 3.5 uA into the 15 PTAT mirror gates on PG} 2930 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 1460 0 0 {name=RF W=0.69 L=500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 1430 0 0 {name=l110 lab=NB}
 C {devices/lab_pin.sym} 2800 1490 0 0 {name=l111 lab=NBF}
 C {devices/lab_pin.sym} 2780 1460 0 0 {name=l112 lab=VSS}
 T {236 kOhm bias filter, series segments, short because NBF also carries about 6 pF of sink gates} 2930 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1660 0 0 {name=CF model=cap_mim_m3_1 W=22.4 L=22.4 MF=4 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2800 1630 0 0 {name=l113 lab=NBF}
 C {devices/lab_pin.sym} 2800 1690 0 0 {name=l114 lab=VSS}
-T {4 pF bias filter, 4 units under the 30 um MIM limit} 2930 1650 0 0 0.2 0.2 {}
+T {4 pF bias filter, 4 units of 22.4 um, m = mult = 4} 2930 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1860 0 0 {name=CA model=cap_mim_m3_1 W=28.25 L=28.25 MF=3 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2800 1830 0 0 {name=l115 lab=A1Z}
@@ -258,19 +259,19 @@ C {devices/lab_pin.sym} 3720 490 0 1 {name=l127 lab=PCD}
 C {devices/lab_pin.sym} 3680 460 0 0 {name=l128 lab=PCD}
 C {devices/lab_pin.sym} 3720 430 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 3720 460 0 1 {name=l130 lab=VDD}
-T {L=12, W/L as MPCA so MC3 and MC4 share V_SD, own instance} 3830 450 0 0 0.2 0.2 {}
+T {6/12, L=12 for gain, own instance; PC sits 70 mV below PCD since MPCA grew to 16/12, 0.4 mV of A2 offset} 3830 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 660 0 0 {name=MC4 L=12 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 690 0 1 {name=l131 lab=PC}
 C {devices/lab_pin.sym} 3680 660 0 0 {name=l132 lab=PCD}
 C {devices/lab_pin.sym} 3720 630 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 3720 660 0 1 {name=l134 lab=VDD}
-T {L=12, matches MC3, own instance} 3830 650 0 0 0.2 0.2 {}
+T {6/12, matches MC3, own instance} 3830 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 860 0 0 {name=MC5 L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 830 0 1 {name=l135 lab=TA2}
 C {devices/lab_pin.sym} 3680 860 0 0 {name=l136 lab=NB}
 C {devices/lab_pin.sym} 3720 890 0 1 {name=l137 lab=VSS}
 C {devices/lab_pin.sym} 3720 860 0 1 {name=l138 lab=VSS}
-T {1 unit, 0.57 uA tail} 3830 850 0 0 0.2 0.2 {}
+T {1 unit of 4/16, 0.57 uA tail} 3830 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 1060 0 0 {name=RLOOPC W=0.69 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3680 1060 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 3700 1030 0 0 {name=l139 lab=RCT}
@@ -291,12 +292,12 @@ C {devices/lab_pin.sym} 3880 1490 0 1 {name=l329 lab=RCC}
 C {devices/lab_pin.sym} 3840 1460 0 0 {name=l330 lab=PC}
 C {devices/lab_pin.sym} 3880 1430 0 1 {name=l331 lab=VDD}
 C {devices/lab_pin.sym} 3880 1460 0 1 {name=l332 lab=VDD}
-T {CTAT mirror, 2 unit instances in the mirror row, I_C = 2.9 uA} 3680 1530 0 0 0.2 0.2 {}
+T {CTAT mirror, 2 unit instances of 16/12 in the mirror row, I_C = 2.7 uA} 3680 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3700 1660 0 0 {name=RC W=0.69 L=562.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 1630 0 0 {name=l147 lab=RCT}
 C {devices/lab_pin.sym} 3700 1690 0 0 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 3680 1660 0 0 {name=l149 lab=VSS}
-T {256 kOhm, trims b, one instance drawn as series segments} 3830 1650 0 0 0.2 0.2 {}
+T {266 kOhm, trims b, one instance drawn as series segments} 3830 1650 0 0 0.2 0.2 {}
 T {Hot and cold knees} 4500 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 60 0 0 {name=MPKA L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 90 0 1 {name=l150 lab=VKC}
@@ -313,12 +314,12 @@ C {sky130_fd_pr/res_high_po.sym} 4600 260 0 0 {name=RK1 W=0.69 L=816.11 model=re
 C {devices/lab_pin.sym} 4600 230 0 0 {name=l154 lab=VKT}
 C {devices/lab_pin.sym} 4600 290 0 0 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 4580 260 0 0 {name=l156 lab=VSS}
-T {386 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
+T {385 kOhm, cold knee string alone (VKT to VSS), trims the cold knee, series segments} 4730 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4600 460 0 0 {name=RK2 W=0.69 L=451.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4600 430 0 0 {name=l157 lab=VKM}
 C {devices/lab_pin.sym} 4600 490 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 4580 460 0 0 {name=l159 lab=VSS}
-T {210 kOhm, hot knee string alone (VKM to VSS), trims the hot knee, series segments} 4730 450 0 0 0.2 0.2 {}
+T {213 kOhm, hot knee string alone (VKM to VSS), trims the hot knee, series segments} 4730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/npn_05v5.sym} 4600 660 0 0 {name=QH model=npn_05v5_W1p00L1p00 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 630 0 1 {name=l160 lab=SUM}
 C {devices/lab_pin.sym} 4580 660 0 0 {name=l161 lab=VKM}
@@ -329,7 +330,7 @@ C {sky130_fd_pr/res_high_po.sym} 4600 860 0 0 {name=RE W=0.69 L=157.76 model=res
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l164 lab=EH}
 C {devices/lab_pin.sym} 4600 890 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 4580 860 0 0 {name=l166 lab=VSS}
-T {76 kOhm, 102 mV at 125 C, one instance drawn as series segments} 4730 850 0 0 0.2 0.2 {}
+T {75 kOhm, 106 mV at 125 C, one instance drawn as series segments} 4730 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1060 0 0 {name=MKA L=4 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1030 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 4580 1060 0 0 {name=l168 lab=VKT}
@@ -346,38 +347,38 @@ C {sky130_fd_pr/res_high_po.sym} 4600 1460 0 0 {name=RS W=0.69 L=296.17 model=re
 C {devices/lab_pin.sym} 4600 1430 0 0 {name=l175 lab=KB}
 C {devices/lab_pin.sym} 4600 1490 0 0 {name=l176 lab=KA}
 C {devices/lab_pin.sym} 4580 1460 0 0 {name=l177 lab=VSS}
-T {120 kOhm, 75 mV at -40 C, one instance drawn as series segments} 4730 1450 0 0 0.2 0.2 {}
+T {140 kOhm, 83 mV at -40 C, one instance drawn as series segments} 4730 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 1660 0 0 {name=MKT L=16 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 1630 0 1 {name=l178 lab=KA}
 C {devices/lab_pin.sym} 4580 1660 0 0 {name=l179 lab=NB}
 C {devices/lab_pin.sym} 4620 1690 0 1 {name=l180 lab=VSS}
 C {devices/lab_pin.sym} 4620 1660 0 1 {name=l181 lab=VSS}
-T {2 units in one instance, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
+T {2 units of 4/16, m = mult = 2, 1.1 uA tail} 4730 1650 0 0 0.2 0.2 {}
 T {Sum and output} 5400 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 60 0 0 {name=MPB L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 90 0 1 {name=l182 lab=SBC}
 C {devices/lab_pin.sym} 5480 60 0 0 {name=l183 lab=PC}
 C {devices/lab_pin.sym} 5520 30 0 1 {name=l184 lab=VDD}
 C {devices/lab_pin.sym} 5520 60 0 1 {name=l185 lab=VDD}
-T {CTAT mirror, 1 unit, own instance in the mirror row, b I_C into SUM through MHB} 5630 50 0 0 0.2 0.2 {}
+T {CTAT mirror, 1 unit of 16/12, own instance in the mirror row, b I_C into SUM through MHB} 5630 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 260 0 0 {name=MNA L=16 W=4 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5520 230 0 1 {name=l186 lab=NAC}
 C {devices/lab_pin.sym} 5480 260 0 0 {name=l187 lab=NB}
 C {devices/lab_pin.sym} 5520 290 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 5520 260 0 1 {name=l189 lab=VSS}
-T {11 units in one instance, one mismatch draw, a I_P out of NAC, drain held by MNAC} 5630 250 0 0 0.2 0.2 {}
+T {11 units of 4/16 in one instance, m = mult = 11 (sigma over sqrt 11), a I_P out of NAC, drain held by MNAC} 5630 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 460 0 0 {name=MPS L=12 W=24 nf=2 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 490 0 1 {name=l190 lab=XS}
 C {devices/lab_pin.sym} 5480 460 0 0 {name=l191 lab=SUM}
 C {devices/lab_pin.sym} 5520 430 0 1 {name=l192 lab=VDD}
 C {devices/lab_pin.sym} 5520 460 0 1 {name=l193 lab=VDD}
-T {4 units in one instance, diode through MHS, 5 uA} 5630 450 0 0 0.2 0.2 {}
+T {4 units of 24/12 in two fingers, m = mult = 4, diode through MHS, 5 uA} 5630 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 660 0 0 {name=MPO L=12 W=24 nf=2 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5520 690 0 1 {name=l194 lab=XO}
 C {devices/lab_pin.sym} 5480 660 0 0 {name=l195 lab=SUM}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l196 lab=VDD}
 C {devices/lab_pin.sym} 5520 660 0 1 {name=l197 lab=VDD}
-T {8 units in one instance, twice MPS, 10 uA at 27 C, through MHO} 5630 650 0 0 0.2 0.2 {}
+T {8 units of 24/12, m = mult = 8, twice MPS, 10 uA at 27 C, through MHO} 5630 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 2260 0 0 {name=RZA W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 2230 0 0 {name=l401 lab=A1O}
 C {devices/lab_pin.sym} 2800 2290 0 0 {name=l402 lab=A1Z}
@@ -447,7 +448,7 @@ C {devices/lab_pin.sym} 6420 1290 0 1 {name=l443 lab=SUM}
 C {devices/lab_pin.sym} 6380 1260 0 0 {name=l444 lab=PCAS}
 C {devices/lab_pin.sym} 6420 1230 0 1 {name=l445 lab=SBC}
 C {devices/lab_pin.sym} 6420 1260 0 1 {name=l446 lab=VDD}
-T {cascode of MPB, gives it MPCA drain voltage} 6530 1250 0 0 0.2 0.2 {}
+T {cascode of MPB, gives it MPCA drain voltage; SUM leaves it 38 mV of V_SD at fs, 1.62 V, 125 C} 6530 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 1460 0 0 {name=MHS L=2 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6420 1490 0 1 {name=l447 lab=SUM}
 C {devices/lab_pin.sym} 6380 1460 0 0 {name=l448 lab=PCAS}
@@ -472,13 +473,13 @@ C {devices/lab_pin.sym} 7320 90 0 1 {name=l459 lab=PCAS}
 C {devices/lab_pin.sym} 7280 60 0 0 {name=l460 lab=PCAS}
 C {devices/lab_pin.sym} 7320 30 0 1 {name=l461 lab=VDD}
 C {devices/lab_pin.sym} 7320 60 0 1 {name=l462 lab=VDD}
-T {PCAS diode, W/L 0.18 sets the mirrors V_SD 0.12 V cold, 0.25 V hot} 7430 50 0 0 0.2 0.2 {}
+T {PCAS diode, W/L 0.18 sets the mirrors V_SD 0.25 V at -40 C, 0.44 V at 125 C (tt, 1.62 V)} 7430 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7300 260 0 0 {name=MNHD L=16 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7320 230 0 1 {name=l463 lab=PCAS}
 C {devices/lab_pin.sym} 7280 260 0 0 {name=l464 lab=NB}
 C {devices/lab_pin.sym} 7320 290 0 1 {name=l465 lab=VSS}
 C {devices/lab_pin.sym} 7320 260 0 1 {name=l466 lab=VSS}
-T {2 units in one instance, 1.1 uA PTAT into MHD} 7430 250 0 0 0.2 0.2 {}
+T {2 units of 4/16, m = mult = 2, 1.1 uA PTAT into MHD} 7430 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7300 460 0 0 {name=MPNC L=12 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 7320 490 0 1 {name=l467 lab=NCC}
 C {devices/lab_pin.sym} 7280 460 0 0 {name=l468 lab=PG}
