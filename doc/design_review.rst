@@ -15,12 +15,12 @@ cases rerun (R19 to R26). The table gives the failing case, its severity, the
 fix and the bench or run that covers it. Every covering bench is built and
 runs in CI.
 
-Findings R20 to R23 of that reading are not repaired yet. A1's loads run near
-their saturation voltage at fs and 125 C (R20, 67.5 dB of loop gain), the
-sensitivity moves by 2.3 to 3.2 % between 1.62 and 1.98 V (R21), ten drift
-samples reach 1.80 % of the 2 % limit (R22), and the PTAT and CTAT mirror
-row and the output mirror are not common-centroid (R23). Each stands in
-signoff/pending.
+Two later readings of the plan added R27 to R43: the spinning-current mode
+(R27 to R32), the drawn converter (R34 to R41), and cases of the repaired
+generator and its benches (R33, R42, R43). R20 to R23, R33, R42 and R43 are
+repaired below. The row supply that R21 asked for still misses at fast,
+where the preamp's own supply term remains, and it stands in
+signoff/pending. R27 to R32 and R34 to R41 belong to parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,87 @@ signoff/pending.
      - stability bench (row stability, printed overshoot_ctat_pct and
        overshoot_core_pct), the crossing record, planted fault
        bias_ctat_compensation
+   * - R20
+     - A1 read 67.5 dB of loop gain at fs and 125 C, at both supplies, against
+       the 70 dB of row a1_gain. Its lvt PMOS loads (8/4 um) sat at 0.27 V of
+       V_DS against 0.16 V of V_DSAT, A2's loads at 0.19 V, and A2's tail MC5
+       was in triode at 125 C.
+     - moderate
+     - A1's loads are 16/12 um with A1's output stage at their W/L, A2's
+       loads 6/12 um and its pair 16/4 um, so MC5 saturates when hot. Nulling
+       resistors RZA and RZC in series with CA and CC restore both margins.
+       In the kit's models a length above 8 um adds no output resistance, so
+       the gain comes from the loads' V_DS and area (doc/notes/bias_a1_gain_fs_hot.rst).
+       A1 reads 79.6 dB at fast and at least 75.7 dB at every crossing.
+     - stability bench (rows a1_gain and stability), the crossing record
+   * - R21
+     - From 1.62 to 1.98 V the preamp slope moved by 2.3 % (tt), 3.2 % (slow)
+       and 2.4 % (fast), because IBIAS rose 3.4 % through channel-length
+       modulation in MNA, in MPB against MPCA, in MPO against MPS, and in MPK
+       at ff and 125 C. No bench moved the supply.
+     - moderate
+     - Every PMOS mirror of PG and PC and the output mirror run through
+       cascodes on one gate PCAS, and MNA and the cold pair drain into NAC,
+       which the folded cascode MNAC holds. The generator's own IBIAS now
+       moves by under 0.1 %. The preamp's pair still adds its own term when
+       hot, so the row reads 0.25 % at tt, 0.29 % at slow and 1.03 % at fast
+       and stays listed with three recorded attempts (doc/notes/preamp_supply.rst).
+     - supply bench (row supply, pending at fast), the crossing record
+   * - R22
+     - Ten drift samples at tt read 0.41 to 1.92 % on the extracted core and
+       0.20 to 2.15 % on the schematic, so a few percent of parts would miss
+       2 %.
+     - serious
+     - Mismatch was run on one device group at a time. The lvt PMOS mirror
+       units (8/4 um, 1.9 mV of sigma V_T) carried 61 to 68 % of the variance,
+       the CTAT mirrors 12 to 14 %, the NB sinks 5 to 11 %, and A1 about 1 %
+       (doc/notes/drift_mismatch_terms.rst). The PMOS mirror units are now
+       16/12 um, the NB and NBF sinks 4/16 um and the output mirror 24/12 um,
+       with every ratio kept. drift_mismatch is a binding row over the ten
+       samples that CI runs.
+     - drift bench (row drift_mismatch), the 30-sample record in the
+       datasheet
+   * - R23
+     - MPB ended the mirror row with no dummy, 6.44 um from MPC's centroid,
+       MPNB and MPK sat 4.29 um off the MP1 and MP2 centroid, MPS and MPO were
+       24.9 um apart, and the NB and NBF sink rows were off-centre.
+     - moderate
+     - Every ratio row is written as an explicit table of columns,
+       mirror-symmetric with dummies in the row at both ends, and the
+       spines as a table of net and x. The mirror and output rows are pairs of
+       equal rows, one finger of each unit in each row. The script prints
+       every group's centroid, and every group of a row shares one to 5 nm
+       (doc/notes/layout_mirror_symmetry.rst).
+     - printed centroids in build/gds/magic.log, DRC and LVS in
+       signoff/core.toml, planted fault layout_pnp_emitter
+   * - R33
+     - The NB sink row held MNA x 11, MNB x 4, MKT x 2 and MC5 x 1, two
+       groups of odd count in one row.
+     - minor
+     - MC5 sits in the CTAT pair's row, and MNA's odd unit is the centre
+       finger of a diffusion of three MNA fingers at the row's centre,
+       because one shared diffusion cannot be symmetric about an odd finger.
+     - printed centroids, LVS
+   * - R42
+     - Thirty drift samples on the extracted core read 0.21 to 2.81 % at tt
+       and 0.16 to 2.73 % at fast, with samples 18 and 29 above 2 % at both,
+       mean near 1.0 % and sigma near 0.6 %.
+     - serious
+     - The sizes of R22. Thirty samples on the extracted core now read 0.05
+       to 1.42 % at tt (mean 0.69 %, sigma 0.33 %) and 0.08 to 1.57 % at fast
+       (mean 0.76 %, sigma 0.35 %), every sample converged.
+     - the 30-sample record in the datasheet (outside CI), row
+       drift_mismatch in CI
+   * - R43
+     - At fast, mismatch sample 8 failed every -40 C point of the drift bench
+       in ngspice's HSPICE-compatible mode, because the deck hinted only
+       IBIAS and each op starts afresh from the nodeset.
+     - moderate
+     - The drift decks hold every node of the bias core near its nominal
+       solution, with the PMOS side written against the supply, the plate's
+       sense nodes and the folded cascode's node NAC; the stability deck holds
+       the same nodes (doc/notes/drift_nodeset.rst, doc/notes/bias_op_hints.rst).
+     - 30 samples at tt and at fast, all converged
    * - R24
      - The fit of n and I_spec at each temperature was held through the
        simulated gm/I_D point of the pair, so the model's gm was the simulated
