@@ -22,11 +22,9 @@ Hall current sensor" (Journal of Electronic Measurement and Instrumentation),
 sections 1.2 and 1.3.
 
 Every mirror of the generator works through a cascode, so IBIAS moves by
-under 0.1 % between 1.62 and 1.98 V, and the preamp pair works through a
-cascode biased from IBIAS, so the pair's output resistance neither follows
-the supply nor falls away when hot. The mirror units are sized for matching,
-because their threshold mismatch set most of the drift's spread over
-mismatch.
+under 0.1 % between 1.62 and 1.98 V. The mirror units are sized for
+matching, because their threshold mismatch set most of the drift's spread
+over mismatch.
 
 ```
             VPLATE 1.5 V (bench)
