@@ -224,3 +224,34 @@ knee of bethall_bias for the cascoded preamp, and with the layout and the
 extracted core redone. The drift, supply and settle rows must then be run
 again on the extracted core, including the hot crossing, where the
 extraction added about 9 % of time constant to today's preamp.
+
+Attempt 3b drawn and the generator refitted
+-------------------------------------------
+
+Attempt 3b was then drawn and the generator's resistors refitted to it
+outside the landed design: the cascode in two cross-quad rows of 25 um
+fingers at L = 0.5, MBN in the tail rows, MPBD and MPBC as ABBA, the VCB
+stack beside the cascode rows, and RP 24.46, RC 652.00, RK1 833.84, RK2
+457.52, RE 171.56 and RS 322.23 um. Both cells were DRC and LVS clean
+(preamp 65,812 um2) and every figure below is from the extracted core.
+
+=================================== ========== ========== ==========
+Figure                              tt         slow       fast
+=================================== ========== ========== ==========
+supply, sens_supply_pct (%)         0.036      0.061      0.171
+settle, settle_error_lsb (LSB)      0.0002     0.034      0.0005
+drift, sens_error_pct (%)           0.106      0.177      0.236
+drift_fullscale (%)                 0.90       0.88       0.92
+stability, phase_margin_deg (deg)   66.9       78.1       57.9
+power, power_uw (uW)                257.9
+=================================== ========== ========== ==========
+
+The settle error at ff_162_125_rchigh fell to 0.106 LSB. Thirty drift
+samples read 0.10 to 1.38 % at tt and 0.06 to 1.16 % at fast. The whole
+sign-off still failed, because the model's block simulations take the
+device that drives OUTN for the pair: with the cascode that is MC1A, which
+the reader then biased at the pair's gate and tail voltages ("the pair
+device carries 6.243e-07 A at 27 C, not its share 4.077e-07 A of the
+tail"), so the sndr and model_drift benches gave no value. The model's pair
+reader must follow the cascode down to the pair and add the cascode's gain
+to the pair's output resistance before this preamp can land.
