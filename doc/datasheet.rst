@@ -131,7 +131,7 @@ at the three sign-off corners. The typical corner is tt, 1.8 V, 27 C. The
 slow corner is ss, 1.62 V, -40 C with high resistor and capacitor values, and
 the fast corner is ff, 1.98 V, 125 C with low values. The drift benches sweep
 the temperature inside each corner. Every figure is from the whole run of
-``.ci/run`` on a clean clone of ea59f8f on 2026-12-21. The transistor figures
+``.ci/run`` on a clean clone of 37d9b1f on 2026-12-21. The transistor figures
 simulate the extracted core, its fingers merged, with the schematics of the
 DAC and the comparator. The offset,
 sndr and model_drift figures come from the model fed by those netlists, the
@@ -151,27 +151,39 @@ no corner of their own.
    * - drift
      - sens_error_pct (%)
      - at most 2
-     - 0.45
-     - 0.70
-     - 0.70
+     - 0.33
+     - 0.33
+     - 0.49
    * - drift_fullscale (project)
      - sens_error_fullscale_pct (%)
      - at most 2
-     - 0.74
-     - 1.31
-     - 0.35
+     - 1.15
+     - 1.02
+     - 1.32
+   * - drift_mismatch (project)
+     - sens_error_pct (%), worst of 10 samples
+     - at most 2
+     - 0.96
+     -
+     -
+   * - supply (project)
+     - sens_supply_pct (%)
+     - at most 0.5
+     - 0.25
+     - 0.29
+     - 1.03
    * - noise (.noise estimate)
      - vn_uvrms (uVrms)
      - at most 10
      - 2.12
-     - 2.08
+     - 2.07
      - 2.20
    * - offset (model)
      - residual_lsb (LSB), worst of 30
      - at most 2
-     - 0.53
-     - 0.66
-     - 0.64
+     - 0.59
+     - 0.91
+     - 0.98
    * - first_code
      - first_code_us (us)
      - at most 100
@@ -181,51 +193,51 @@ no corner of their own.
    * - function_tt, function
      - gain_error_pct (%)
      - -5 to 5 at tt, -10 to 10
+     - -0.20
      - 0.20
-     - -1.37
      - -0.20
    * - power (transistors, without the sequencer)
      - power_uw (uW)
      - at most 400 at tt
-     - 213.8
+     - 222.1
      -
      -
    * - stability
      - phase_margin_deg (deg), worse loop
      - at least 45
-     - 62.4
-     - 66.1
-     - 57.2
+     - 67.3
+     - 78.6
+     - 58.5
    * - stability, printed
      - overshoot_ctat_pct, overshoot_core_pct (%)
      -
-     - 10.5, 16.1
-     - 6.1, 13.8
-     - 13.9, 18.6
+     - 21.2, 17.8
+     - 19.5, 13.6
+     - 26.5, 26.0
    * - startup
      - settle_us (us)
      - at most 20
-     - 4.77
-     - 7.01
-     - 6.26
+     - 11.87
+     - 15.20
+     - 9.55
    * - startup_release (project)
      - startup_node_mv (mV)
      - at most 50
-     - 31.5
-     - 31.4
-     - 31.2
+     - 30.5
+     - 30.3
+     - 30.4
    * - a1_gain (project)
      - loop_gain_core_db (dB)
      - at least 70
-     - 79.7
-     - 80.6
-     - 74.8
+     - 80.8
+     - 80.7
+     - 79.6
    * - settle (project)
      - settle_error_lsb (LSB)
      - at most 0.5
-     - 0.012
-     - 0.18
-     - 0.032
+     - 0.013
+     - 0.186
+     - 0.031
    * - comparator_decision (project, schematic)
      - decision_ns (ns)
      - at most 50
@@ -236,14 +248,14 @@ no corner of their own.
      - sndr_db (dB)
      - at least 40
      - 50.10
-     - 49.11
+     - 49.28
      - 48.36
    * - model_drift (model)
      - error_pct (%)
      - at most 0.5
      - 0.012
-     - 0.027
-     - 0.037
+     - 0.029
+     - 0.040
    * - model_drift, printed
      - gm_id_error_pct (%)
      -
@@ -270,14 +282,14 @@ no corner of their own.
      -
 
 The rows startup_release and a1_gain take the worst of 1.62 and 1.98 V and
-of -40 and 125 C at each corner. At tt the stretch rows read 0.64 % for the
-drift from -40 to 125 C in 5 C steps (drift_range) and 1.80 % for the worst of
-ten mismatch samples of the drift bench (drift_mismatch). The stability bench
+of -40 and 125 C at each corner. The row supply misses at fast and stands in
+signoff/pending (section 5.2). At tt the stretch row drift_range reads
+1.09 % for the drift from -40 to 125 C in 5 C steps. The stability bench
 breaks each loop at a resistor that every path of the loop passes and steps
 20 nA into each loop in a closed-loop transient, whose overshoot is printed
-beside the margin. The top bench reads
-+256, -257 and -1 at +75, -75 and 0 mT at tt, +253, -252 and 0 at slow, and
-+255, -256 and 0 at fast, against +256, -256 and 0.
+beside the margin. The top bench reads +255, -256 and -1 at +75, -75 and 0 mT
+at tt, +257, -256 and +0 at slow, and +255, -256 and +0 at fast, against +256,
+-256 and 0.
 
 5. Sensitivity over temperature
 ===============================
@@ -293,7 +305,7 @@ and the model's curve at the nine temperatures of the model_drift bench.
 .. figure:: figures/drift.png
 
    Figure 1. Sensitivity change against 27 C at tt. Extracted core and model
-   from the whole run of ea59f8f (drift, drift_range and model_drift
+   from the whole run of 37d9b1f (drift, drift_range and model_drift
    benches), schematic from ``make drift-schematic`` on the same commit.
 
 The model_drift bench computes the same slope from the model's equations
@@ -303,51 +315,96 @@ table gives the two at tt, from the whole run.
 ==================== ============= ============= ============
 Temperature (C)      Transistors   Model         Difference
 ==================== ============= ============= ============
--40                  1.0008        1.0009        +0.012 %
--20                  1.0000        0.9999        -0.009 %
-0                    0.9951        0.9951        +0.000 %
+-40                  0.9976        0.9977        +0.012 %
+-20                  0.9994        0.9993        -0.009 %
+0                    0.9954        0.9954        +0.001 %
 27                   1.0000        1.0000        +0.000 %
-45                   1.0013        1.0013        +0.008 %
-65                   0.9961        0.9962        +0.012 %
-85                   0.9995        0.9995        +0.005 %
-105                  1.0064        1.0064        +0.002 %
-125                  0.9955        0.9955        +0.003 %
+45                   1.0018        1.0019        +0.008 %
+65                   0.9968        0.9969        +0.012 %
+85                   1.0004        1.0005        +0.005 %
+105                  1.0104        1.0104        +0.001 %
+125                  1.0033        1.0034        +0.002 %
 ==================== ============= ============= ============
 
-The worst difference is 0.012 % at tt, 0.027 % at slow and 0.037 % at
+The worst difference is 0.012 % at tt, 0.029 % at slow and 0.040 % at
 fast, against 0.5 %. The fit of n and I_spec is not held through the pair's
 simulated operating point, and the gm/I_D law itself is 0.29 % off the device
 at -40 C, where the inversion coefficient is highest (gm_id_error_pct,
-0.28 % at slow and 0.29 % at fast). The law's error moves by 0.14 points
-from -40 to 125 C at tt, and S(T)/S(27 C) carries only its change from
-27 C. On the schematic the drift reads
-0.72 % at tt against 0.45 % on the extracted core, and the model follows
-whichever netlist it is fed (0.074 % on the schematic at tt with the earlier
-anchored fit, run once outside CI with
-``signoff sim signoff/bethall.toml model_drift --corner tt --schematic``).
+0.28 % at slow and 0.29 % at fast). S(T)/S(27 C) carries only the law's
+change from 27 C. The resistors were fitted on the schematic, where the
+drift reads 0.01 % at tt (run outside CI on the same circuit), against
+0.33 % on the extracted core, whose resistor heads and finger widths differ
+from the schematic's single devices.
+
+5.1 Drift over mismatch
+-----------------------
+
+The mismatch of the PTAT and CTAT mirror units set most of the drift's
+spread, so their units are 16/12 um lvt PMOS, the NB and NBF sinks 4/16 um
+and the output mirror 24/12 um (doc/notes/drift_mismatch_terms.rst). CI
+holds every one of ten fixed-seed samples at tt to 2 % (row drift_mismatch,
+0.96 % worst). Thirty samples with the same seeds ran once outside CI at tt
+and at fast on the extracted core of aff96ed, whose circuits are those of
+37d9b1f, with ``signoff sim signoff/bethall.toml drift --samples 30``. Every
+sample converged. The table gives the record.
+
+=================================== ========== ==========
+Figure (sens_error_pct, %)          tt         fast
+=================================== ========== ==========
+nominal                             0.33       0.49
+least of 30                         0.05       0.08
+worst of 30                         1.42       1.57
+mean                                0.69       0.76
+sigma                               0.33       0.35
+samples above 1.5 %                 0          1
+samples above 2 %                   0          0
+=================================== ========== ==========
+
+5.2 Sensitivity at both supply ends
+-----------------------------------
+
+Every mirror of the generator works through a cascode, so IBIAS moves by
+under 0.1 % between 1.62 and 1.98 V. The supply bench takes the slope over
+plus and minus 75 mT at both supply ends at the corner's own temperature.
+The table gives the slopes from the whole run.
+
+=================================== ========== ========== ==========
+Figure                              tt         slow       fast
+=================================== ========== ========== ==========
+slope at 1.62 V (mV/mT)             1.6652     1.6731     1.6474
+slope at 1.98 V (mV/mT)             1.6695     1.6779     1.6644
+change (%, row supply, limit 0.5)   0.25       0.29       1.03
+=================================== ========== ========== ==========
+
+At fast the preamp's own term remains. At ff, 1.62 V and 125 C the pair has
+0.46 V of V_DS, and its output conductance falls as the supply lifts its
+drains, so the gain rises by about 1 %. The row stands in signoff/pending
+with four recorded attempts (doc/notes/preamp_supply.rst), the last a pair
+cascode biased from IBIAS, which reads 0.17 % at fast on the extracted core
+but is not built into this release.
 
 6. Transfer and first codes
 ===========================
 
 Figure 2 shows the top bench at tt. The field is +75 mT through calibration
 and the first code, then -75 mT and 0 mT, each stepped as the next conversion
-starts to track. The codes are +256, -257 and -1 LSB against +256, -256 and 0.
+starts to track. The codes are +255, -256 and -1 LSB against +256, -256 and 0.
 
 .. figure:: figures/top_codes.png
 
    Figure 2. EN, READY, VALID and the codes, top bench, tt, extracted core,
-   whole run of ea59f8f.
+   whole run of 37d9b1f.
 
 Figure 3 sets the three transistor codes on the model's transfer at tt,
 from plus to minus 180 mT through the plate, the preamp's large-signal law,
-the seeded DAC and the calibration, without noise. The model reads +255 and
+the seeded DAC and the calibration, without noise. The model reads +257 and
 -256 at plus and minus 75 mT. The code saturates at 511 and -512 without
 wrapping, which the logic bench also checks.
 
 .. figure:: figures/transfer.png
 
    Figure 3. Calibrated code against field, model (sndr bench) and
-   transistors (top bench), tt, extracted core, whole run of ea59f8f.
+   transistors (top bench), tt, extracted core, whole run of 37d9b1f.
 
 7. Dynamic performance
 ======================
@@ -360,17 +417,17 @@ its compression shows as distortion. The table gives the SNDR and its parts.
 =================================== ========= ========= =========
 Figure                              tt        slow      fast
 =================================== ========= ========= =========
-sndr_db (dB, limit 40)              50.10     49.11     48.36
-enob (bits)                         8.03      7.87      7.74
-snr_db (dB)                         51.13     52.29     48.45
-thd_db (dB)                         -56.85    -51.95    -65.28
-SNDR without noise (dB)             53.24     50.42     55.54
-SNDR with matched DAC (dB)          50.18     49.17     48.34
-preamp gain                         11.45     10.81     15.22
+sndr_db (dB, limit 40)              50.10     49.28     48.36
+enob (bits)                         8.03      7.89      7.74
+snr_db (dB)                         51.14     52.29     48.45
+thd_db (dB)                         -56.83    -52.29    -65.25
+SNDR without noise (dB)             53.20     50.74     55.54
+SNDR with matched DAC (dB)          50.18     49.33     48.33
+preamp gain                         11.44     10.98     15.23
 noise held by a sample (LSB rms)    0.37      0.30      0.54
-noise held in calibration (LSB rms) 0.34      0.39      0.48
+noise held in calibration (LSB rms) 0.34      0.33      0.47
 comparator noise (LSB rms)          0.15      0.10      0.26
-settle memory (ppm)                 12        181       32
+settle memory (ppm)                 13        186       31
 =================================== ========= ========= =========
 
 The slow corner is limited by the pair's compression at -40 C and the fast
@@ -382,7 +439,7 @@ run-mode figure is the lower of the two (doc/notes/sndr_held_noise_mode.rst).
 .. figure:: figures/sndr_spectrum.png
 
    Figure 4. Spectrum of the -6 dBFS sine, model (sndr bench), tt, fed by the
-   extracted core, whole run of ea59f8f.
+   extracted core, whole run of 37d9b1f.
 
 8. Offset calibration
 =====================
@@ -406,27 +463,27 @@ which is the residual of a word taken at 27 C and read at -40 and 125 C.
      - slow
      - fast
    * - residual offset, worst of 30 (LSB, limit 2)
-     - 0.53
-     - 0.66
-     - 0.64
+     - 0.59
+     - 0.91
+     - 0.98
    * - offset before calibration, sigma (LSB)
-     - 6.46
-     - 5.72
-     - 9.54
+     - 6.24
+     - 5.59
+     - 9.12
    * - stale offset, worst of 30 (LSB)
-     - 7.44
-     - 6.58
-     - 7.48
+     - 6.89
+     - 6.62
+     - 7.38
    * - comparator offset, sigma (mV)
      - 2.40
      - 2.36
      - 2.79
    * - preamp output offset, sigma (mV)
-     - 2.22
-     - 1.71
-     - 3.80
+     - 1.95
+     - 1.51
+     - 3.39
 
-The figures are from the offset bench in the whole run of ea59f8f. The
+The figures are from the offset bench in the whole run of 37d9b1f. The
 extracted core's fingers are merged into one device a group, which draws
 the sigma of the whole gate area, so the samples differ from those of the
 earlier runs on Magic's unmerged netlist.
@@ -446,10 +503,10 @@ table adds the larger of the two.
 ======================================== ==============
 Part                                     Power (uW)
 ======================================== ==============
-Transistor circuit, tt, 1.8 V, 27 C      213.8
+Transistor circuit, tt, 1.8 V, 27 C      222.1
 Sequencer, fast library (1.95 V, -40 C)  19.1
 Sequencer, slow library (1.60 V, 100 C)  16.2
-Channel, at most                         232.9
+Channel, at most                         241.2
 ======================================== ==============
 
 The limit is 400 uW at tt and 27 C.
@@ -540,7 +597,7 @@ register at X with EN low and counts the outputs still unknown. The flow
 bench (benches/flow.sh) runs the stock OpenROAD flow of the kit's sky130hd
 platform on the sequencer with the hot and cold slow libraries and the fast
 one, a 5 % derate and the 2 MHz clock. The table gives their figures in the
-whole run of ea59f8f.
+whole run of 37d9b1f.
 
 =================================== ==========================
 Figure                              Value
@@ -566,20 +623,34 @@ than the two-corner flow did, and its power at the fast library reads
 
 bethall_bias and bethall_preamp are drawn by layout/bethall_core.tcl, one
 Magic script that places the kit's device generators and its pnp and npn
-cells in rows at fixed coordinates. Each row has a channel below it with one
-metal2 track a net, and the tracks of a net meet on a metal3 spine at the
-left of the cell, where the ports are labelled. The matched groups are drawn
-as follows: Q1 in the centre of the 3 x 3 pnp array with a ring of 16
-dummies, the PTAT mirror as one interleaved row, A1's pair as ABBA, the
-preamp pair as a cross-quad in four rows, its 1:8 tail as sinks, diode,
-sinks, and the loads side by side as ABAB, with tied-off dummies at the ends
-of every row. The four rows of the pair mirror their track order with their
-devices, so each output couples alike to the other side's gate (9.5 and
-9.6 fF). The pnp array's collector rings carry a metal1 mesh with a VSS drop
-below each column. Long resistors are straight segments of up to 130 um in
-series, because the kit's model adds about 520 Ohm to each segment. The
-CTAT loop's break RLOOPC lies in series with the gate of A2's input MC1, and
-CC is one 20 x 20 um MIM unit.
+cells in rows at fixed coordinates. Every row is written as a table of
+columns, the diffusion nets with each finger's gate between them, and every
+ratio row is mirror-symmetric about its centre with dummies in the row at
+both ends, so that every group of the row shares one centroid. The script
+prints each group's centroid into build/gds/magic.log. Each row has a
+channel below it with one metal2 track a net, and a table of metal3 spines
+at the left of the cell joins the tracks of a net and carries the port
+labels. The matched groups are drawn as follows.
+
+- Q1 sits in the centre of the 3 x 3 pnp array with a ring of 16 dummies.
+- The PTAT and CTAT mirrors are two equal rows, each unit with one finger in
+  each row, and MPB's finger at the centre. Their cascodes form a row above
+  in the same order.
+- The output mirror is two equal rows of MPO MPO MPS MPS MPO MPO and its
+  mirror image.
+- MNA's odd unit is the centre finger of the NB sink row, and A2's tail MC5
+  sits in the CTAT pair's row.
+- A1's pair and A2's pair are ABBA, and A1's loads sit beside A1's pair.
+- The preamp pair is a cross-quad in four rows, its 1:8 tail is sinks,
+  diode, sinks, and the loads lie side by side as ABAB.
+
+The four rows of the preamp pair mirror their track order with their
+devices, so each output couples alike to the other side's gate. The pnp
+array's collector rings carry a metal1 mesh with a VSS drop below each
+column. Long resistors are straight segments in series, because the kit's
+model adds about 520 Ohm to each segment. The CTAT loop's break RLOOPC lies
+in series with the gate of A2's input MC1, and CC is one 30 x 30 um MIM unit
+in series with the nulling resistor RZC.
 
 .. figure:: figures/core_layout.png
 
@@ -595,10 +666,10 @@ DAC, in the same whole run.
 =============================== =========== =========== ===========
 Figure                          tt          slow        fast
 =============================== =========== =========== ===========
-core_gain (limit 10.8 to 12.0)  11.42       11.33       11.46
+core_gain (limit 10.8 to 12.0)  11.42       11.48       11.34
 =============================== =========== =========== ===========
 
-The generator takes 72,494 um2 and the preamp 47,437 um2. The benches of
+The generator takes 204,310 um2 and the preamp 47,437 um2. The benches of
 signoff/bethall.toml simulate Magic's extraction with the parallel fingers
 of each device merged into one device by tools/merge_fingers.py, which
 carries the finger count as m and mult so that the kit draws the mismatch
@@ -618,24 +689,28 @@ figure. The table gives the worst figure over the twelve crossings.
 =============== ============================ ============ ======== ===================
 Bench           Figure                       Limit        Worst    Corner
 =============== ============================ ============ ======== ===================
-startup         settle_us (us)               20           14.16    ff_162_125_rchigh
-stability       phase_margin_deg (deg)       45           58.8     ff_162_125
-stability       overshoot_ctat_pct (%)                    14.5     ff_162_125_rchigh
-stability       startup_node_mv (mV)         50           35.8     fs_198_m40
-stability       loop_gain_core_db (dB)       70           67.5     fs_162_125
-drift           sens_error_pct (%)           2            1.31     ff_162_125_rchigh
-drift           sens_error_fullscale_pct (%) 2            1.82     ss_162_m40_rclow
-settle          settle_error_lsb (LSB)       0.5          0.686    ff_162_125_rchigh
-noise           vn_uvrms (uVrms)             10           2.40     ff_162_125_rchigh
+startup         settle_us (us)               20           16.87    ff_162_125_rchigh
+stability       phase_margin_deg (deg)       45           64.0     fs_162_125
+stability       overshoot_ctat_pct (%)                    25.8     ff_162_125
+stability       startup_node_mv (mV)         50           34.7     fs_198_m40
+stability       loop_gain_core_db (dB)       70           75.6     fs_162_125
+drift           sens_error_pct (%)           2            1.50     fs_198_m40
+drift           sens_error_fullscale_pct (%) 2            2.33     fs_198_m40
+settle          settle_error_lsb (LSB)       0.5          0.714    ff_162_125_rchigh
+noise           vn_uvrms (uVrms)             10           2.39     ff_162_125_rchigh
+supply          sens_supply_pct (%)          0.5          1.20     sf_162_125
 comparator      decision_ns (ns)             50           22.55    sf_162_m40
-sndr            sndr_db (dB, model)          40           48.78    fs_198_125
-model_drift     error_pct (%, model)         0.5          0.036    ff_162_125_rchigh
+sndr            sndr_db (dB, model)          40           48.77    ff_162_125
+model_drift     error_pct (%, model)         0.5          0.033    ss_162_m40_rclow
 =============== ============================ ============ ======== ===================
 
-Two figures miss there and stand in signoff/pending: A1's loop gain is
-67.5 dB at fs and 125 C against the project's 70 dB, and the settle error is
-0.686 LSB at ff, 1.62 V, 125 C with high passives against 0.5 LSB, after
-three recorded attempts (doc/notes/settle_extracted_hot.rst).
+Three figures miss there and stand in signoff/pending. The supply term
+reads 0.98 to 1.20 % at every 125 C crossing, the same preamp term that
+misses the row supply at fast. It also sets the full-span drift at fs and
+1.98 V to 2.33 %. The settle error is 0.714 LSB at ff, 1.62 V, 125 C with
+high passives against 0.5 LSB, after three recorded attempts
+(doc/notes/settle_extracted_hot.rst). A1's loop gain, which missed at fs and
+125 C before its loads were lengthened, now holds at every crossing.
 
 14. Limitations
 ===============

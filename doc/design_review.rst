@@ -254,7 +254,7 @@ signoff/pending. R27 to R32 and R34 to R41 belong to parts not built yet.
        resistors RZA and RZC in series with CA and CC restore both margins.
        In the kit's models a length above 8 um adds no output resistance, so
        the gain comes from the loads' V_DS and area (doc/notes/bias_a1_gain_fs_hot.rst).
-       A1 reads 79.6 dB at fast and at least 75.7 dB at every crossing.
+       A1 reads 79.6 dB at fast and at least 75.6 dB at every crossing.
      - stability bench (rows a1_gain and stability), the crossing record
    * - R21
      - From 1.62 to 1.98 V the preamp slope moved by 2.3 % (tt), 3.2 % (slow)

@@ -50,75 +50,85 @@ transistor bench simulates its extracted netlist (capacitance only, with
 Magic's parallel fingers merged by tools/merge_fingers.py) with the
 schematics of the DAC and the comparator. The offset, sndr and model_drift
 rows come from the behavioural model in model/, fed by transistor runs of the
-same netlists at the same corner. Both configurations end in SIGNOFF PASS:
-signoff/bethall.toml, which holds every row of the specification, and
-signoff/core.toml, which checks the drawn core. Figures that miss a target of
-the plan or a project row at a crossing outside CI stand in
-[signoff/pending](signoff/pending).
+same netlists at the same corner. signoff/bethall.toml, which holds every
+row of the specification and the project's own rows, ends in SIGNOFF OPEN,
+because the project row supply misses at fast and stands in
+[signoff/pending](signoff/pending). signoff/core.toml, which checks the
+drawn core, ends in SIGNOFF PASS. Figures that miss a target of the plan or
+a project row at a crossing outside CI stand in signoff/pending too.
 
 The figures below are from the whole run of `.ci/run` on a clean clone of
-ea59f8f on 2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
-signoff/core.toml`, 12.3 minutes on 8 cores with an empty HOME). The typical corner tt is tt, 1.8 V
+37d9b1f on 2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
+signoff/core.toml`, 10.9 minutes on 8 cores with an empty HOME, while three
+other simulations shared the machine). The typical corner tt is tt, 1.8 V
 and 27 C. The slow corner is ss, 1.62 V and -40 C with high resistors and
 capacitors, and the fast corner is ff, 1.98 V and 125 C with low resistors
 and capacitors.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| drift | sens_error_pct (%) | at most 2 (stretch 0.75) | 0.45 | 0.70 | 0.70 | drift bench, extracted core |
-| drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | 0.74 | 1.31 | 0.35 | drift bench, extracted core |
-| drift_range (project, stretch) | sens_error_range_pct (%) | at most 2 | 0.64 | | | drift_range bench, 5 C steps, extracted core |
-| drift_mismatch (project, stretch) | sens_error_pct (%), worst of 10 samples | at most 2 | 1.80 | | | drift bench, extracted core |
-| noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | 2.12 | 2.08 | 2.20 | noise bench, extracted core, .noise estimate |
-| offset | residual_lsb (LSB), worst of 30 samples | at most 2 | 0.53 | 0.66 | 0.64 | offset bench, model fed by the extracted core |
-| offset_spread (stretch) | raw_lsb (LSB), sigma of 30 samples | printed | 6.46 | 5.72 | 9.54 | offset bench, model fed by the extracted core |
+| drift | sens_error_pct (%) | at most 2 (stretch 0.75) | 0.33 | 0.33 | 0.49 | drift bench, extracted core |
+| drift_fullscale (project) | sens_error_fullscale_pct (%) | at most 2 | 1.15 | 1.02 | 1.32 | drift bench, extracted core |
+| drift_range (project, stretch) | sens_error_range_pct (%) | at most 2 | 1.09 | | | drift_range bench, 5 C steps, extracted core |
+| drift_mismatch (project) | sens_error_pct (%), worst of 10 samples | at most 2 | 0.96 | | | drift bench, extracted core |
+| supply (project) | sens_supply_pct (%) | at most 0.5 | 0.25 | 0.29 | 1.03 | supply bench, extracted core, misses at fast (pending) |
+| noise | vn_uvrms (uVrms) | at most 10 (stretch 6) | 2.12 | 2.07 | 2.20 | noise bench, extracted core, .noise estimate |
+| offset | residual_lsb (LSB), worst of 30 samples | at most 2 | 0.59 | 0.91 | 0.98 | offset bench, model fed by the extracted core |
+| offset_spread (stretch) | raw_lsb (LSB), sigma of 30 samples | printed | 6.24 | 5.59 | 9.12 | offset bench, model fed by the extracted core |
 | first_code | first_code_us (us) | at most 100 | 78.75 | 78.75 | 78.75 | top bench, extracted core |
-| function_tt | gain_error_pct (%) | -5 to 5, tt only | 0.20 | | | top bench, extracted core |
-| function | gain_error_pct (%) | -10 to 10 | 0.20 | -1.37 | -0.20 | top bench, extracted core |
-| power | power_uw (uW) | at most 400, tt only | 213.8 | | | top bench, extracted core, without the sequencer (232.9 with the flow's 19.1 for the sequencer) |
-| stability | phase_margin_deg (deg), worse loop | at least 45 | 62.4 | 66.1 | 57.2 | stability bench, extracted core, loops broken at gates |
-| stability overshoot (printed) | overshoot_ctat_pct, overshoot_core_pct (%) | | 10.5, 16.1 | 6.1, 13.8 | 13.9, 18.6 | stability bench, 20 nA closed-loop steps |
-| startup | settle_us (us) | at most 20 | 4.77 | 7.01 | 6.26 | startup bench, extracted core |
-| startup_release (project) | startup_node_mv (mV), 1.62 and 1.98 V, -40 and 125 C | at most 50 | 31.5 | 31.4 | 31.2 | stability bench, extracted core |
-| a1_gain (project) | loop_gain_core_db (dB), 1.62 and 1.98 V, -40 and 125 C | at least 70 | 79.7 | 80.6 | 74.8 | stability bench, extracted core |
-| settle (project) | settle_error_lsb (LSB) | at most 0.5 | 0.012 | 0.18 | 0.032 | settle bench, extracted core |
+| function_tt | gain_error_pct (%) | -5 to 5, tt only | -0.20 | | | top bench, extracted core |
+| function | gain_error_pct (%) | -10 to 10 | -0.20 | 0.20 | -0.20 | top bench, extracted core |
+| power | power_uw (uW) | at most 400, tt only | 222.1 | | | top bench, extracted core, without the sequencer (241.2 with the flow's 19.1 for the sequencer) |
+| stability | phase_margin_deg (deg), worse loop | at least 45 | 67.3 | 78.6 | 58.5 | stability bench, extracted core, loops broken at gates |
+| stability overshoot (printed) | overshoot_ctat_pct, overshoot_core_pct (%) | | 21.2, 17.8 | 19.5, 13.6 | 26.5, 26.0 | stability bench, 20 nA closed-loop steps |
+| startup | settle_us (us) | at most 20 | 11.87 | 15.20 | 9.55 | startup bench, extracted core |
+| startup_release (project) | startup_node_mv (mV), 1.62 and 1.98 V, -40 and 125 C | at most 50 | 30.5 | 30.3 | 30.4 | stability bench, extracted core |
+| a1_gain (project) | loop_gain_core_db (dB), 1.62 and 1.98 V, -40 and 125 C | at least 70 | 80.8 | 80.7 | 79.6 | stability bench, extracted core |
+| settle (project) | settle_error_lsb (LSB) | at most 0.5 | 0.013 | 0.186 | 0.031 | settle bench, extracted core |
 | comparator_decision (project) | decision_ns (ns) | at most 50 | 8.6 | 20.8 | 4.8 | comparator bench, schematic |
-| core_gain (core.toml) | preamp gain at 27 C | 10.8 to 12.0 | 11.42 | 11.33 | 11.46 | core_gain bench, Magic's extracted core |
-| sndr | sndr_db (dB) | at least 40 | 50.10 | 49.11 | 48.36 | sndr bench, model fed by the extracted core |
-| model_drift | error_pct (%) | at most 0.5 | 0.012 | 0.027 | 0.037 | model_drift bench, model against the extracted core |
+| core_gain (core.toml) | preamp gain at 27 C | 10.8 to 12.0 | 11.42 | 11.48 | 11.34 | core_gain bench, Magic's extracted core |
+| sndr | sndr_db (dB) | at least 40 | 50.10 | 49.28 | 48.36 | sndr bench, model fed by the extracted core |
+| model_drift | error_pct (%) | at most 0.5 | 0.012 | 0.029 | 0.040 | model_drift bench, model against the extracted core |
 | model_drift (printed) | gm_id_error_pct (%), the gm/I_D law against the device | | 0.29 | 0.28 | 0.29 | model_drift bench, unanchored fit |
 | logic_bench, logic_reset | failures, unknown_outputs | 0, 0 | 0, 0 | | | logic bench, Icarus |
 | setup_slack, hold_slack | slack (ns), slow (hot and cold) and fast libraries, 5 % derate | at least 0 | 0.154, 0.159 | | | flow bench, OpenROAD, routed |
 | route | route_violations | 0 | 0 | | | flow bench, OpenROAD |
 
 The top bench also prints the codes at +75, -75 and 0 mT, which should read
-+256, -256 and 0. They read +256, -257 and -1 at tt, +253, -252 and 0 at
-slow, and +255, -256 and 0 at fast. Two figures miss at crossing corners
-outside CI and stand in signoff/pending: A1's loop gain at fs and 125 C, and
-the settle error at ff, 1.62 V, 125 C with high passives (doc/crossings.rst).
-Review findings R20 to R23, which are not repaired yet, stand there too.
-Five planted faults are caught in the same run: a start-up sense device in
-the generator (row startup_release), the first compensation of the CTAT loop
-(row stability), a DAC group with 48 units instead of 64 (row sndr), a
-calibration sum that drops its last conversion (row logic_bench) and a pnp
-unit wired to the wrong emitter in the layout (LVS of signoff/core.toml).
-The datasheet is doc/datasheet.rst.
++256, -256 and 0. They read +255, -256 and -1 at tt, +257, -256 and 0 at
+slow, and +255, -256 and 0 at fast. Thirty drift samples on the extracted
+core, run once outside CI, read at most 1.42 % at tt (sigma 0.33 %) and
+1.57 % at fast (sigma 0.35 %), every one converged (doc/datasheet.rst,
+section 5.1).
 
-The top transient took 5.7 to 6.7 minutes a corner in that run, with every
-core busy, and no other bench took more than 3 minutes a corner. A second
-whole run on 0256bb1, after the post scripts came to share one reader, gave
-every figure again to the last digit in 14.2 minutes, with the top transient
-at 6.9 to 7.7 minutes a corner.
+The row supply misses at fast with 1.03 %: the generator's own IBIAS moves
+by under 0.1 % between 1.62 and 1.98 V, but the preamp pair's output
+conductance at 0.46 V of V_DS, hot and at the low supply, lifts the gain by
+about 1 % at the high supply. A pair cascode biased from IBIAS, drawn with
+the generator refitted, read 0.17 % at fast on the extracted core, and is
+recorded with its figures in doc/notes/preamp_supply.rst; it waits for the
+model's pair reader to follow the cascode. The same preamp term sets the
+full-span drift at fs and 1.98 V to 2.33 %, and the settle error at ff,
+1.62 V, 125 C with high passives reads 0.714 LSB (doc/crossings.rst), both
+listed. Five planted faults are caught in the same run: a start-up sense
+device in the generator (row startup_release), the first compensation of
+the CTAT loop (row stability), a DAC group with 48 units instead of 64 (row
+sndr), a calibration sum that drops its last conversion (row logic_bench)
+and a pnp unit wired to the wrong emitter in the layout (LVS of
+signoff/core.toml). The datasheet is doc/datasheet.rst.
 
 ## Layout
 
 bethall_bias and bethall_preamp are drawn by layout/bethall_core.tcl, one
 Magic script that places the kit's device generators and its pnp and npn
-cells in rows at fixed coordinates, with one metal2 track a net under each
-row and a metal3 spine at the left where the ports are labelled. Both cells
-are DRC-clean in the kit's KLayout deck and in Magic, and match their
-schematics in LVS (signoff/core.toml). The bias generator takes 72,494 um2
-and the preamp 47,437 um2. Magic gives every finger its own device, so the
+cells in rows at fixed coordinates. Every row is a table of columns, the
+diffusion nets with each finger's gate between them, every ratio row is
+mirror-symmetric with dummies in the row at both ends, and the script
+prints the centroid of every matched group. One metal2 track a net runs
+under each row, and a table of metal3 spines at the left joins them and
+carries the port labels. Both cells are DRC-clean in the kit's KLayout deck
+and in Magic, and match their schematics in LVS (signoff/core.toml). The
+bias generator takes 204,310 um2 and the preamp 47,437 um2. Magic gives every finger its own device, so the
 build merges the fingers that share all their nets, model, L and W into one
 device with the finger count as m and mult, which keeps the mismatch sigma of
 the whole gate area (doc/notes/top_runtime.rst).
