@@ -8,7 +8,7 @@ of the MP1 and MP2 centroid. MPS and MPO were 24.9 um apart, and the NB and
 NBF sink rows were off-centre. The NB row held two groups of odd count
 (MNA x 11 and MC5 x 1), so it could not be symmetric (R23, R33).
 
-The rows were built by a helper that alternated the rail and the drains
+The rows were built by a procedure that alternated the rail and the drains
 along one shared diffusion. There every inner drain column is shared by two
 fingers of one group, so a group of odd count can only end a row. Taking
 MC5 out of the NB row is not enough, because one shared diffusion cannot be
