@@ -73,7 +73,9 @@ sf, -40 C                     no value
 
 At sf and -40 C one or two of the deck's ten operating points fail at each
 supply end (source stepping stalls near 0.7 V), and no hint set that was
-tried made every one converge, so that corner has no figure. The row supply
+tried made every one converge, so that corner has no figure. On the extracted
+core all ten of them converged at sf and -40 C as well (0.27 %,
+doc/crossings.rst). The row supply
 fails at fast and at every 125 C crossing. Its cure lies in the preamp's
 headroom at 125 C and 1.62 V (a lower R_L I_tail product or a cascoded pair),
 which the generator cannot reach without moving the tail that the drift
