@@ -64,7 +64,7 @@ other simulations shared the machine). The typical corner tt is tt, 1.8 V
 and 27 C. The slow corner is ss, 1.62 V and -40 C with high resistors and
 capacitors, and the fast corner is ff, 1.98 V and 125 C with low resistors
 and capacitors. The top transient took 5.7 to 6.2 minutes a corner in that
-run, and no other bench took more than 1.5 minutes a corner.
+run, the flow bench 2.4 minutes, and no other bench run more than 1.5 minutes.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
