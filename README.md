@@ -59,8 +59,8 @@ a project row at a crossing outside CI stand in signoff/pending too.
 
 The figures below are from the whole run of `.ci/run` on a clean clone of
 37d9b1f on 2026-12-21 (`signoff run signoff/bethall.toml` and `signoff run
-signoff/core.toml`, 10.9 minutes on 8 cores with an empty HOME, while three
-other simulations shared the machine). The typical corner tt is tt, 1.8 V
+signoff/core.toml`, 10.9 minutes on 8 cores with an empty HOME, while the
+model's crossing runs shared the machine at its start). The typical corner tt is tt, 1.8 V
 and 27 C. The slow corner is ss, 1.62 V and -40 C with high resistors and
 capacitors, and the fast corner is ff, 1.98 V and 125 C with low resistors
 and capacitors. The top transient took 5.7 to 6.2 minutes a corner in that
