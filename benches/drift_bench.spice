@@ -57,25 +57,13 @@ xdacp     vdd 0 outp vref top_p track track_b sample_b up up up up up up up up u
 xdacn     vdd 0 outn vref top_n track track_b sample_b up up up up up up up up up  bethall_cdac
 
 * Bias hint
-* Without it the ops at ff, 1.98 V and -20 C fell back to ngspice's transient
-* op, whose 10 us ramp leaves the bias capacitors charging. With the IBIAS
-* hint alone, Newton, gmin and source stepping still failed at field points
-* from -30 to -20 C at ff. A gmin of 1e-11 S lets every one converge and
-* moves the output by 0.006%.
-* The IBIAS hint alone also left mismatch sample 8 at fast without an
-* operating point at -40 C in the sign-off's HSPICE-compatible mode: gmin
-* stepping failed and source stepping stalled at 0.60 V of 1.98 V (review
-* R43). The generator has one state, so the hint now holds every node of the
-* bias core near its nominal solution at tt, 1.8 V and 27 C
-* (doc/notes/drift_nodeset.rst). The nodes on the PMOS side follow the
-* supply. One set serves every temperature: at -40 and 125 C an op that
-* misses by Newton then converges by gmin stepping from it. Only nodes that
-* the generator's revisions keep are named.
-* With the cascoded mirrors every -40 C op at fast failed again, and hints
-* on the cascode gates PCAS and NCAS did not help. Hinting the plate's sense
-* nodes at half the plate bias let every one converge by gmin stepping.
-* The folded cascode's node NAC is held too, because the op at 1.98 V and
-* -40 C failed without it.
+* Each op starts afresh from these nodesets, and with IBIAS alone ops at
+* ff fell back to the transient op or failed at -40 C in mismatch samples
+* (doc/notes/drift_nodeset.rst, doc/notes/bias_op_hints.rst). The core's
+* nodes sit near their nominal solution at tt, 1.8 V, 27 C, the PMOS side
+* against the supply, and the plate's sense nodes and the folded cascode's
+* NAC are held too. A gmin of 1e-11 S lets the ops from -30 to -20 C at ff
+* converge and moves the output by 0.006%.
 .nodeset v(ibias)=0.55
 .nodeset v(xbias.va)=0.72 v(xbias.vb)=0.72 v(xbias.rct)=0.72
 .nodeset v(xbias.nb)=0.67 v(xbias.nbf)=0.67 v(xbias.su)=0.02
