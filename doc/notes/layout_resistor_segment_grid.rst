@@ -11,7 +11,7 @@ segment) passed. The drawing places rows and jumpers on a 10 nm grid
 a segment length with a 5 nm remainder can leave a jumper's via off the
 segment's end. This was not traced further.
 
-Each resistor length is now chosen so that its segment length is a whole
-number of 10 nm steps, and the schematic carries the same length (RK2
-451.44 um, a change of 0.004 %). LVS catches the failure, so a length that
-breaks the rule cannot reach a bench.
+RK2 was moved to 451.44 um in the schematic and the layout alike, a change
+of 0.004 %. RK1 (816.11 um in seven segments) and RS (296.17 um in three)
+also leave remainders and pass, so a remainder alone does not break the
+drawing. LVS catches the open, so such a length cannot reach a bench.
