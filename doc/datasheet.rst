@@ -398,8 +398,20 @@ starts to track. The codes are +255, -256 and -1 LSB against +256, -256 and 0.
 Figure 3 sets the three transistor codes on the model's transfer at tt,
 from plus to minus 180 mT through the plate, the preamp's large-signal law,
 the seeded DAC and the calibration, without noise. The model reads +257 and
--256 at plus and minus 75 mT. The code saturates at 511 and -512 without
-wrapping, which the logic bench also checks.
+-256 at plus and minus 75 mT.
+
+The sequencer subtracts the offset word w (in LSB, three fraction bits) from
+the raw code and only then limits the result to 10 bits. The calibrated code
+therefore ends at 511 - w and -512 - w, rounded and limited to 511 and -512,
+so the offset takes about abs(w) codes from one end of the range. The code
+never wraps; the logic bench checks both ends against the same arithmetic,
+with offsets of up to 300 LSB and beyond either end of the range.
+
+The full scale is plus and minus 0.25 V at the converter, about plus and
+minus 22 mV of Hall voltage. 150 mT is the nominal full scale at 27 C. The
+offset word (before calibration the offset has a sigma of 6.24 LSB at tt,
+section 8) and the gain's spread between parts can bring a code to its end
+below 150 mT.
 
 .. figure:: figures/transfer.png
 

@@ -8,7 +8,9 @@ sensitivity holds within 2% of its 27 C value from -40 to 125 C, and the
 channel removes its own offset at power-up. The supply is 1.62 to 1.98 V. The
 bench provides the 2 MHz clock, a 0.25 V reference and the plate's 1.5 V
 bias, so the full scale is plus and minus 0.25 V at the converter, about plus
-and minus 22 mV of Hall voltage (150 mT) at 27 C.
+and minus 22 mV of Hall voltage (150 mT) at 27 C. 150 mT is the nominal full
+scale at 27 C. The offset word and the gain's spread between parts can bring
+a code to its end below 150 mT (datasheet section 6).
 
 The gain of the preamp is I_tail R_L / (2 n U_T). The loads and every
 resistor of the bias generator are res_high_po, so gain rests on a resistor
